@@ -21,7 +21,7 @@ build: netlists stimulus cosim
 # NETLISTS
 # xschem comments out the top cell's .subckt and .ends lines, so they are restored for the
 # hand-written levels above. HOME is kept inside build/ because xschem needs a ~/.xschem.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/dt_core.spice
 
 build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist build/home/.xschem
@@ -30,6 +30,10 @@ build/netlist/%.spice: design/%.sch
 	@test -s build/netlist/$*.raw.spice || { echo "xschem wrote no netlist for $<"; cat build/netlist/$*.xschem.log; exit 1; }
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ defines no subcircuit $*"; exit 1; }
+
+# dt_core as one file with its leaves, for its own configuration
+build/netlist/dt_core.spice: spice/dt_core.spice build/netlist/dt_bias.spice build/netlist/dt_isink.spice build/netlist/dt_vga.spice
+	cat $^ >$@
 
 # STIMULUS
 stimulus: $(STIMULUS)

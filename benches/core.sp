@@ -1,0 +1,66 @@
+core: gain of dt_core at the top code, each output into R_int through the mixer
+
+* PARAMETERS
+.param vdd=1.8
+
+* FORCE
+vdd vdd 0 {vdd}
+vhi hii 0 {vdd}
+vlo loi 0 0
+vd sweep 0 dc 0 ac 1
+* the input rides on vcmi, as after the reset, through the sensor's source impedance
+ep inp_s vcmi sweep 0 0.5
+en inn_s vcmi sweep 0 -0.5
+rsp inp_s inp 1k
+rsn inn_s inn 1k
+
+* DIGITAL DRIVERS
+xb0 hii 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xb1 hii 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xb2 hii 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xb3 hii 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xbr loi 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xbpn hii 0 0 vdd vdd pn sky130_fd_sc_hd__buf_2
+xbpnb loi 0 0 vdd vdd pnb sky130_fd_sc_hd__buf_2
+
+* DUT
+xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vdd vcmo dt_core
+
+* LOAD
+* The mixer's quad with pn high, then R_int of dt_integ on each side, joined at a floating
+* midpoint as with the integrator in reset. The OTA bias input of dt_integ takes ibias_ota.
+.subckt core_load vdd outp outn mixp mixn mid ibias_ota pn pnb
+xmn1 mixp pn outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1 mixp pnl outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2 mixn pn outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 mixn pnl outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn3 mixn pnb outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 mixn pnbl outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn4 mixp pnb outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp4 mixp pnbl outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xi1 pn 0 0 vdd vdd pnl sky130_fd_sc_hd__inv_1
+xi2 pnb 0 0 vdd vdd pnbl sky130_fd_sc_hd__inv_1
+xrp1 mixp rp1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp2 rp1 rp2 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp3 rp2 rp3 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp4 rp3 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn1 mixn rn1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn2 rn1 rn2 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn3 rn2 rn3 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn4 rn3 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xpb ibias_ota ibias_ota sb vdd sky130_fd_pr__pfet_01v8 L=3 W=24 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrb sb vdd 0 sky130_fd_pr__res_high_po W=1.41 L=102.2 m=2
+.ends
+xload vdd outp outn mixp mixn mid ibias_ota pn pnb core_load
+
+* SAVE
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+op
+ac lin 1 1k 1k
+let gain_c15 = abs(v(outp) - v(outn))
+print gain_c15
+.endc
+.end
