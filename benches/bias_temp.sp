@@ -25,7 +25,7 @@ vtc tail_c tail 0
 vtail tail 0 0.45
 
 * DUT
-xbias vdd 0 nbias ota vdd vcmi vcmo dt_bias
+xbias vdd 0 nbias ota vcmi vcmo dt_bias
 xsink vdd 0 nbias code3 code2 code1 code0 tail_a tail_b tail_c dt_isink
 vota vdd ota 0
 

@@ -24,7 +24,7 @@ xbpn hii 0 0 vdd vdd pn sky130_fd_sc_hd__buf_2
 xbpnb loi 0 0 vdd vdd pnb sky130_fd_sc_hd__buf_2
 
 * DUT
-xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vdd vcmo dt_core
+xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
 
 * LOAD
 * The mixer's quad with pn high, then R_int of dt_integ on each side, joined at a floating

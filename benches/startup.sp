@@ -1,31 +1,39 @@
-startup: dt_bias from 0 V on 1 us and 1 ms supply ramps
+startup: dt_core from 0 V on 1 us and 1 ms supply ramps, read at the OTA bias port
 
 * INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/dt_bias.spice
+.include ../build/netlist/dt_isink.spice
+.include ../build/netlist/dt_vga.spice
+.include ../build/netlist/dt_integ.spice
+.include ../spice/dt_core.spice
 
 * PARAMETERS
 .param vdd=1.8 ramp=1u
 
 * FORCE
+* Every source rises with the supply, the code pins and the resets held low by kit cells.
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+xblo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
+xbhi vdd 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
+rinp inp vcmi 1k
+rinn inn vcmi 1k
 
 * DUT
-xbias vdd 0 nbias ota sa vcmi vcmo dt_bias
-* OTA input diode as in dt_integ, with an ammeter in the bench
-vmeter vdd ota_s 0
-xload ota ota ota_s vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rsa sa vdd 10k
-cvcmo vcmo 0 50f
+xcore vdd 0 inp inn vgap vgan lo lo lo lo lo vcmi ibias_ota vcmo dt_core
+* dt_integ in reset, its bias input on the port through an ammeter
+vmeter ibias_int ibias_ota 0
+xint vdd 0 vgap vgan intp intn hi vcmo ibias_int dt_integ
 
 * SAVE
-.save i(vmeter) v(nbias)
+.save i(vmeter) i(vdd)
 
 .control
 set num_threads=1
 op
 let i_op = i(vmeter)
-print i_op
+let supply_op = -i(vdd)
+print i_op supply_op
 tran 10n 21u uic
 meas tran i_fast avg i(vmeter) from=19u to=21u
 alterparam ramp=1m

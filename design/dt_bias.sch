@@ -57,12 +57,6 @@ C {lab_pin.sym} 580 450 0 0 {name=lMO1g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 480 0 0 {name=lMO1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 450 0 0 {name=lMO1b sig_type=std_logic lab=VSS}
 T {OTA bias sink, about 10 uA} 640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=MO2 W=1 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 420 0 0 {name=lMO2t sig_type=std_logic lab=ibias_sa}
-C {lab_pin.sym} 880 450 0 0 {name=lMO2g sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 920 480 0 0 {name=lMO2s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 450 0 0 {name=lMO2b sig_type=std_logic lab=VSS}
-T {spare comparator bias sink, I_b/2} 940 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=4 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=lMP3t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 450 0 0 {name=lMP3g sig_type=std_logic lab=pgate}
@@ -105,8 +99,7 @@ C {iopin.sym} -300 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VSS}
 C {opin.sym} -300 80 0 0 {name=p2 lab=nbias}
 C {opin.sym} -300 120 0 0 {name=p3 lab=ibias_ota}
-C {opin.sym} -300 160 0 0 {name=p4 lab=ibias_sa}
-C {opin.sym} -300 200 0 0 {name=p5 lab=vcmi}
-C {opin.sym} -300 240 0 0 {name=p6 lab=vcmo}
+C {opin.sym} -300 200 0 0 {name=p4 lab=vcmi}
+C {opin.sym} -300 240 0 0 {name=p5 lab=vcmo}
 T {Beta multiplier on an NMOS core. I_b = 2(1-1/sqrt(K))^2/(beta R_b^2) with K=4, about 2 uA at tt.} 0 -200 0 0 0.3 0.3 {}
 T {nbias is the gate of MN1, the reference device whose type, length and inversion level dt_isink copies.} 0 -170 0 0 0.3 0.3 {}

@@ -1,7 +1,6 @@
 .subckt dt_ana VDD VSS inp inn code3 code2 code1 code0 pn pnb rst clk_cmp refa_p refa_n refb_p refb_n
 + outp outn cmp_a cmp_b vcmo
-* The StrongARM takes no bias, so the spare comparator bias sink is returned to VDD.
-xcore VDD VSS inp inn vgap vgan rst code3 code2 code1 code0 vcmi ibias_ota VDD vcmo dt_core
+xcore VDD VSS inp inn vgap vgan rst code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
 xmix vgap vgan mixp mixn pn pnb VDD VSS dt_mixer
 xint VDD VSS mixp mixn outp outn rst vcmo ibias_ota dt_integ
 xcmpa VDD VSS clk_cmp outp outn refa_p refa_n cmp_a cmp_a_b dt_sa

@@ -1,5 +1,5 @@
-.subckt dt_core VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota ibias_sa vcmo
-xbias VDD VSS nbias ibias_ota ibias_sa vcmi vcmo dt_bias
+.subckt dt_core VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo
+xbias VDD VSS nbias ibias_ota vcmi vcmo dt_bias
 xsink VDD VSS nbias code3 code2 code1 code0 tail_a tail_b tail_c dt_isink
 xvga VDD VSS inp inn outp outn rst vcmi tail_a tail_b tail_c dt_vga
 
