@@ -22,7 +22,7 @@ xdrivepn vdd 0 0 vdd vdd pn sky130_fd_sc_hd__buf_1
 xdrivepnb 0 0 0 vdd vdd pnb sky130_fd_sc_hd__buf_1
 xdriverst 0 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
 * the channel's own bias
-xbias vdd 0 nbias ibias_ota vdd vcmi vcmo dt_bias
+xbias vdd 0 nbias ibias_ota vcmi vcmo dt_bias
 cloadp outp 0 70f
 cloadn outn 0 70f
 xdut dutvdd 0 inp inn outp outn rst vcmo ibias_ota dt_integ

@@ -4,30 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 W=1 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lMN1t sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 200 0 0 {name=lMN1g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 230 0 0 {name=lMN1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=lMN1b sig_type=std_logic lab=VSS}
-T {reference device, L=2 for ro and matching, same finger as the sink units} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN2 W=1 L=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reference device, 2/4 fingers, long for ro so I_b holds over the supply range, same finger as the sink units} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN2 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=lMN2t sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 280 200 0 0 {name=lMN2g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 230 0 0 {name=lMN2s sig_type=std_logic lab=rs}
 C {lab_pin.sym} 320 200 0 0 {name=lMN2b sig_type=std_logic lab=VSS}
 T {K=4 copies of MN1} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RB W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 170 0 0 {name=lRBp sig_type=std_logic lab=rs}
-C {lab_pin.sym} 600 230 0 0 {name=lRBm sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 200 0 0 {name=lRBb sig_type=std_logic lab=VSS}
-T {R_b about 25 kOhm sets I_b, same width as R_L and R_CS} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP1 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=lMP1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=lMP1g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 920 230 0 0 {name=lMP1s sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 200 0 0 {name=lMP1b sig_type=std_logic lab=VDD}
-T {unity PMOS mirror, L=2 for ro} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unity PMOS mirror, L=4 for ro against VDD} 940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=lMP2t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=lMP2g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 230 0 0 {name=lMP2s sig_type=std_logic lab=pgate}
@@ -51,44 +46,34 @@ C {lab_pin.sym} 280 450 0 0 {name=lMS3g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 480 0 0 {name=lMS3s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 450 0 0 {name=lMS3b sig_type=std_logic lab=VSS}
 T {start-up sense, twice MN1 so it wins over MS1 once running} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MO1 W=1 L=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MO1 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=lMO1t sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 580 450 0 0 {name=lMO1g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 480 0 0 {name=lMO1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 450 0 0 {name=lMO1b sig_type=std_logic lab=VSS}
-T {OTA bias sink, about 10 uA} 640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=4 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {OTA bias sink, about 8 uA} 640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=lMP3t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 450 0 0 {name=lMP3g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 480 0 0 {name=lMP3s sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1220 450 0 0 {name=lMP3b sig_type=std_logic lab=VDD}
 T {vcmi branch, 2 x I_b} 1240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 450 0 0 {name=RX W=1 L=283 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 420 0 0 {name=lRXp sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1500 480 0 0 {name=lRXm sig_type=std_logic lab=vx}
-C {lab_pin.sym} 1480 450 0 0 {name=lRXb sig_type=std_logic lab=VSS}
-T {IR part of vcmi} 1540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MD1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MD1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lMD1t sig_type=std_logic lab=vx}
 C {lab_pin.sym} -20 700 0 0 {name=lMD1g sig_type=std_logic lab=vx}
 C {lab_pin.sym} 20 730 0 0 {name=lMD1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=lMD1b sig_type=std_logic lab=VSS}
-T {Vgs part of vcmi, replica of a VGA pair device} 40 740 0 0 0.2 0.2 {}
+T {Vgs part of vcmi, 1/1 for the least spread of vcmi over temperature} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=lCXa sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 300 730 0 0 {name=lCXb sig_type=std_logic lab=VSS}
 T {holds vcmi through the input reset} 340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MP4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MP4 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=lMP4t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 700 0 0 {name=lMP4g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 730 0 0 {name=lMP4s sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 620 700 0 0 {name=lMP4b sig_type=std_logic lab=VDD}
 T {vcmo branch, I_b} 640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=RO W=1 L=185 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 670 0 0 {name=lROp sig_type=std_logic lab=vcmo}
-C {lab_pin.sym} 900 730 0 0 {name=lROm sig_type=std_logic lab=vo}
-C {lab_pin.sym} 880 700 0 0 {name=lROb sig_type=std_logic lab=VSS}
-T {IR part of vcmo} 940 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MD2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=lMD2t sig_type=std_logic lab=vo}
 C {lab_pin.sym} 1180 700 0 0 {name=lMD2g sig_type=std_logic lab=vo}
@@ -101,5 +86,136 @@ C {opin.sym} -300 80 0 0 {name=p2 lab=nbias}
 C {opin.sym} -300 120 0 0 {name=p3 lab=ibias_ota}
 C {opin.sym} -300 200 0 0 {name=p4 lab=vcmi}
 C {opin.sym} -300 240 0 0 {name=p5 lab=vcmo}
-T {Beta multiplier on an NMOS core. I_b = 2(1-1/sqrt(K))^2/(beta R_b^2) with K=4, about 2 uA at tt.} 0 -200 0 0 0.3 0.3 {}
+T {Beta multiplier on an NMOS core. I_b = 2(1-1/sqrt(K))^2/(beta R_b^2) with K=4, about 1.8 uA at tt.} 0 -200 0 0 0.3 0.3 {}
 T {nbias is the gate of MN1, the reference device whose type, length and inversion level dt_isink copies.} 0 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 950 0 0 {name=RB1 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 920 0 0 {name=lRB1p sig_type=std_logic lab=rs}
+C {lab_pin.sym} 0 980 0 0 {name=lRB1m sig_type=std_logic lab=rb1}
+C {lab_pin.sym} -20 950 0 0 {name=lRB1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 950 0 0 {name=RB2 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 920 0 0 {name=lRB2p sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 120 980 0 0 {name=lRB2m sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 100 950 0 0 {name=lRB2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 950 0 0 {name=RB3 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 920 0 0 {name=lRB3p sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 240 980 0 0 {name=lRB3m sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 220 950 0 0 {name=lRB3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 950 0 0 {name=RB4 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 920 0 0 {name=lRB4p sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 360 980 0 0 {name=lRB4m sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 340 950 0 0 {name=lRB4b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 950 0 0 {name=RB5 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 920 0 0 {name=lRB5p sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 480 980 0 0 {name=lRB5m sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 460 950 0 0 {name=lRB5b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 950 0 0 {name=RB6 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 920 0 0 {name=lRB6p sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 600 980 0 0 {name=lRB6m sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 580 950 0 0 {name=lRB6b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 950 0 0 {name=RB7 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 920 0 0 {name=lRB7p sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 720 980 0 0 {name=lRB7m sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 700 950 0 0 {name=lRB7b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 950 0 0 {name=RB8 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 920 0 0 {name=lRB8p sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 840 980 0 0 {name=lRB8m sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 820 950 0 0 {name=lRB8b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 950 0 0 {name=RB9 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 920 0 0 {name=lRB9p sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 960 980 0 0 {name=lRB9m sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 940 950 0 0 {name=lRB9b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1080 950 0 0 {name=RB10 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 920 0 0 {name=lRB10p sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 1080 980 0 0 {name=lRB10m sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 1060 950 0 0 {name=lRB10b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 950 0 0 {name=RB11 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 920 0 0 {name=lRB11p sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 1200 980 0 0 {name=lRB11m sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 1180 950 0 0 {name=lRB11b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1320 950 0 0 {name=RB12 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 920 0 0 {name=lRB12p sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 1320 980 0 0 {name=lRB12m sig_type=std_logic lab=rb12}
+C {lab_pin.sym} 1300 950 0 0 {name=lRB12b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1440 950 0 0 {name=RB13 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 920 0 0 {name=lRB13p sig_type=std_logic lab=rb12}
+C {lab_pin.sym} 1440 980 0 0 {name=lRB13m sig_type=std_logic lab=rb13}
+C {lab_pin.sym} 1420 950 0 0 {name=lRB13b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1560 950 0 0 {name=RB14 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 920 0 0 {name=lRB14p sig_type=std_logic lab=rb13}
+C {lab_pin.sym} 1560 980 0 0 {name=lRB14m sig_type=std_logic lab=rb14}
+C {lab_pin.sym} 1540 950 0 0 {name=lRB14b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 950 0 0 {name=RB15 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 920 0 0 {name=lRB15p sig_type=std_logic lab=rb14}
+C {lab_pin.sym} 1680 980 0 0 {name=lRB15m sig_type=std_logic lab=rb15}
+C {lab_pin.sym} 1660 950 0 0 {name=lRB15b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 950 0 0 {name=RB16 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 920 0 0 {name=lRB16p sig_type=std_logic lab=rb15}
+C {lab_pin.sym} 1800 980 0 0 {name=lRB16m sig_type=std_logic lab=rb16}
+C {lab_pin.sym} 1780 950 0 0 {name=lRB16b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1920 950 0 0 {name=RB17 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 920 0 0 {name=lRB17p sig_type=std_logic lab=rb16}
+C {lab_pin.sym} 1920 980 0 0 {name=lRB17m sig_type=std_logic lab=rb17}
+C {lab_pin.sym} 1900 950 0 0 {name=lRB17b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2040 950 0 0 {name=RB18 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 920 0 0 {name=lRB18p sig_type=std_logic lab=rb17}
+C {lab_pin.sym} 2040 980 0 0 {name=lRB18m sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 950 0 0 {name=lRB18b sig_type=std_logic lab=VSS}
+T {R_b, 18 unit segments of 1.41/6.9, the unit of R_L and R_CS, about 34 kOhm} 0 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1150 0 0 {name=RX1 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1120 0 0 {name=lRX1p sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 0 1180 0 0 {name=lRX1m sig_type=std_logic lab=rx1}
+C {lab_pin.sym} -20 1150 0 0 {name=lRX1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1150 0 0 {name=RX2 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 1120 0 0 {name=lRX2p sig_type=std_logic lab=rx1}
+C {lab_pin.sym} 120 1180 0 0 {name=lRX2m sig_type=std_logic lab=rx2}
+C {lab_pin.sym} 100 1150 0 0 {name=lRX2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=RX3 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1120 0 0 {name=lRX3p sig_type=std_logic lab=rx2}
+C {lab_pin.sym} 240 1180 0 0 {name=lRX3m sig_type=std_logic lab=rx3}
+C {lab_pin.sym} 220 1150 0 0 {name=lRX3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 1150 0 0 {name=RX4 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1120 0 0 {name=lRX4p sig_type=std_logic lab=rx3}
+C {lab_pin.sym} 360 1180 0 0 {name=lRX4m sig_type=std_logic lab=rx4}
+C {lab_pin.sym} 340 1150 0 0 {name=lRX4b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 1150 0 0 {name=RX5 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1120 0 0 {name=lRX5p sig_type=std_logic lab=rx4}
+C {lab_pin.sym} 480 1180 0 0 {name=lRX5m sig_type=std_logic lab=rx5}
+C {lab_pin.sym} 460 1150 0 0 {name=lRX5b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1150 0 0 {name=RX6 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1120 0 0 {name=lRX6p sig_type=std_logic lab=rx5}
+C {lab_pin.sym} 600 1180 0 0 {name=lRX6m sig_type=std_logic lab=rx6}
+C {lab_pin.sym} 580 1150 0 0 {name=lRX6b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 1150 0 0 {name=RX7 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1120 0 0 {name=lRX7p sig_type=std_logic lab=rx6}
+C {lab_pin.sym} 720 1180 0 0 {name=lRX7m sig_type=std_logic lab=rx7}
+C {lab_pin.sym} 700 1150 0 0 {name=lRX7b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 1150 0 0 {name=RX8 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1120 0 0 {name=lRX8p sig_type=std_logic lab=rx7}
+C {lab_pin.sym} 840 1180 0 0 {name=lRX8m sig_type=std_logic lab=vx}
+C {lab_pin.sym} 820 1150 0 0 {name=lRX8b sig_type=std_logic lab=VSS}
+T {IR part of vcmi, 8 segments, about 118 kOhm} 0 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RO1 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1320 0 0 {name=lRO1p sig_type=std_logic lab=vcmo}
+C {lab_pin.sym} 0 1380 0 0 {name=lRO1m sig_type=std_logic lab=ro1}
+C {lab_pin.sym} -20 1350 0 0 {name=lRO1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1350 0 0 {name=RO2 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 1320 0 0 {name=lRO2p sig_type=std_logic lab=ro1}
+C {lab_pin.sym} 120 1380 0 0 {name=lRO2m sig_type=std_logic lab=ro2}
+C {lab_pin.sym} 100 1350 0 0 {name=lRO2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 1350 0 0 {name=RO3 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1320 0 0 {name=lRO3p sig_type=std_logic lab=ro2}
+C {lab_pin.sym} 240 1380 0 0 {name=lRO3m sig_type=std_logic lab=ro3}
+C {lab_pin.sym} 220 1350 0 0 {name=lRO3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 1350 0 0 {name=RO4 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1320 0 0 {name=lRO4p sig_type=std_logic lab=ro3}
+C {lab_pin.sym} 360 1380 0 0 {name=lRO4m sig_type=std_logic lab=ro4}
+C {lab_pin.sym} 340 1350 0 0 {name=lRO4b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 1350 0 0 {name=RO5 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1320 0 0 {name=lRO5p sig_type=std_logic lab=ro4}
+C {lab_pin.sym} 480 1380 0 0 {name=lRO5m sig_type=std_logic lab=ro5}
+C {lab_pin.sym} 460 1350 0 0 {name=lRO5b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1350 0 0 {name=RO6 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1320 0 0 {name=lRO6p sig_type=std_logic lab=ro5}
+C {lab_pin.sym} 600 1380 0 0 {name=lRO6m sig_type=std_logic lab=vo}
+C {lab_pin.sym} 580 1350 0 0 {name=lRO6b sig_type=std_logic lab=VSS}
+T {IR part of vcmo, 6 segments, about 99 kOhm} 0 1390 0 0 0.2 0.2 {}

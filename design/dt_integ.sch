@@ -10,7 +10,7 @@ C {lab_pin.sym} -20 200 0 0 {name=lMPBg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 20 230 0 0 {name=lMPBs sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 20 200 0 0 {name=lMPBb sig_type=std_logic lab=VDD}
 T {diode for ibias_ota (10 uA), two units of W/L=8 for Vdsat near 0.1 V} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RPB W=1 L=72.7 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=RPB W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 300 170 0 0 {name=lRPBp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 230 0 0 {name=lRPBm sig_type=std_logic lab=spb}
 C {lab_pin.sym} 280 200 0 0 {name=lRPBb sig_type=std_logic lab=VSS}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 580 200 0 0 {name=lMPN1g sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 620 230 0 0 {name=lMPN1s sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 200 0 0 {name=lMPN1b sig_type=std_logic lab=VDD}
 T {one 5 uA unit into the tail reference} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RPN1 W=1 L=72.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RPN1 W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=lRPN1p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 230 0 0 {name=lRPN1m sig_type=std_logic lab=spn1}
 C {lab_pin.sym} 880 200 0 0 {name=lRPN1b sig_type=std_logic lab=VSS}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1480 200 0 0 {name=lMPN2g sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 1520 230 0 0 {name=lMPN2s sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 1520 200 0 0 {name=lMPN2b sig_type=std_logic lab=VDD}
 T {one unit into the sink reference} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RPN2 W=1 L=72.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RPN2 W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 420 0 0 {name=lRPN2p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 480 0 0 {name=lRPN2m sig_type=std_logic lab=spn2}
 C {lab_pin.sym} -20 450 0 0 {name=lRPN2b sig_type=std_logic lab=VSS}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 280 450 0 0 {name=lMNBDg sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 320 480 0 0 {name=lMNBDs sig_type=std_logic lab=snd}
 C {lab_pin.sym} 320 450 0 0 {name=lMNBDb sig_type=std_logic lab=VSS}
 T {sink reference, L=4 and degenerated like MSP and MSN} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=RNBD W=1 L=91.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=RNBD W=1.41 L=129.21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 420 0 0 {name=lRNBDp sig_type=std_logic lab=snd}
 C {lab_pin.sym} 600 480 0 0 {name=lRNBDm sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 450 0 0 {name=lRNBDb sig_type=std_logic lab=VSS}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 880 450 0 0 {name=lMPCNg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 920 480 0 0 {name=lMPCNs sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 450 0 0 {name=lMPCNb sig_type=std_logic lab=VDD}
 T {one unit for the NMOS cascode bias} 940 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=RPCN W=1 L=72.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=RPCN W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 420 0 0 {name=lRPCNp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 480 0 0 {name=lRPCNm sig_type=std_logic lab=spc}
 C {lab_pin.sym} 1180 450 0 0 {name=lRPCNb sig_type=std_logic lab=VSS}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1480 450 0 0 {name=lMNCBg sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1520 480 0 0 {name=lMNCBs sig_type=std_logic lab=ncb}
 C {lab_pin.sym} 1520 450 0 0 {name=lMNCBb sig_type=std_logic lab=VSS}
 T {density of MCNP and MCNN} 1540 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RNCB W=1 L=275.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RNCB W=1.41 L=389.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 670 0 0 {name=lRNCBp sig_type=std_logic lab=ncb}
 C {lab_pin.sym} 0 730 0 0 {name=lRNCBm sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 700 0 0 {name=lRNCBb sig_type=std_logic lab=VSS}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 580 700 0 0 {name=lMPCBg sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 620 730 0 0 {name=lMPCBs sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 620 700 0 0 {name=lMPCBb sig_type=std_logic lab=VDD}
 T {density of MCP and MCN} 640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=RPCB W=1 L=183.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=RPCB W=1.41 L=259.39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=lRPCBp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 730 0 0 {name=lRPCBm sig_type=std_logic lab=pcb}
 C {lab_pin.sym} 880 700 0 0 {name=lRPCBb sig_type=std_logic lab=VSS}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 280 950 0 0 {name=lMTPg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 320 980 0 0 {name=lMTPs sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 320 950 0 0 {name=lMTPb sig_type=std_logic lab=VDD}
 T {15 uA (10 pair, 1.5 CMFB, 3.5 cascode), long and degenerated for a low offset share} 340 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 950 0 0 {name=RTP W=1 L=72.7 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 600 950 0 0 {name=RTP W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} 600 920 0 0 {name=lRTPp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 980 0 0 {name=lRTPm sig_type=std_logic lab=stp}
 C {lab_pin.sym} 580 950 0 0 {name=lRTPb sig_type=std_logic lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 880 950 0 0 {name=lMTNg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 920 980 0 0 {name=lMTNs sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 920 950 0 0 {name=lMTNb sig_type=std_logic lab=VDD}
 T {15 uA (10 pair, 1.5 CMFB, 3.5 cascode), long and degenerated for a low offset share} 940 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 950 0 0 {name=RTN W=1 L=72.7 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 1200 950 0 0 {name=RTN W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} 1200 920 0 0 {name=lRTNp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 980 0 0 {name=lRTNm sig_type=std_logic lab=stn}
 C {lab_pin.sym} 1180 950 0 0 {name=lRTNb sig_type=std_logic lab=VSS}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 880 1200 0 0 {name=lMSPg sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 920 1230 0 0 {name=lMSPs sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 920 1200 0 0 {name=lMSPb sig_type=std_logic lab=VSS}
 T {3.5 uA, 0.7 of the sink reference, strong inversion for a low offset share} 940 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RSP W=1 L=130.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RSP W=1.41 L=184.92 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=lRSPp sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 1200 1230 0 0 {name=lRSPm sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1200 0 0 {name=lRSPb sig_type=std_logic lab=VSS}
@@ -174,17 +174,17 @@ C {lab_pin.sym} 1480 1200 0 0 {name=lMSNg sig_type=std_logic lab=vbnd}
 C {lab_pin.sym} 1520 1230 0 0 {name=lMSNs sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 1520 1200 0 0 {name=lMSNb sig_type=std_logic lab=VSS}
 T {3.5 uA, 0.7 of the sink reference, strong inversion for a low offset share} 1540 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1450 0 0 {name=RSN W=1 L=130.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1450 0 0 {name=RSN W=1.41 L=184.92 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1420 0 0 {name=lRSNp sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 0 1480 0 0 {name=lRSNm sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1450 0 0 {name=lRSNb sig_type=std_logic lab=VSS}
 T {43 kOhm, 0.15 V} 40 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=RCP W=1 L=460.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=RCP W=1.41 L=650.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1420 0 0 {name=lRCPp sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 1480 0 0 {name=lRCPm sig_type=std_logic lab=cms}
 C {lab_pin.sym} 280 1450 0 0 {name=lRCPb sig_type=std_logic lab=VSS}
 T {150 kOhm sense, the output stage drives it} 340 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=RCN W=1 L=460.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=RCN W=1.41 L=650.08 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1420 0 0 {name=lRCNp sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 1480 0 0 {name=lRCNm sig_type=std_logic lab=cms}
 C {lab_pin.sym} 580 1450 0 0 {name=lRCNb sig_type=std_logic lab=VSS}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 880 1700 0 0 {name=lMOPg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 920 1730 0 0 {name=lMOPs sig_type=std_logic lab=outp}
 C {lab_pin.sym} 920 1700 0 0 {name=lMOPb sig_type=std_logic lab=VDD}
 T {15 uA load} 940 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1700 0 0 {name=ROP W=1 L=72.7 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 1200 1700 0 0 {name=ROP W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} 1200 1670 0 0 {name=lROPp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 1730 0 0 {name=lROPm sig_type=std_logic lab=sop}
 C {lab_pin.sym} 1180 1700 0 0 {name=lROPb sig_type=std_logic lab=VSS}
@@ -242,47 +242,47 @@ C {lab_pin.sym} 1480 1700 0 0 {name=lMONg sig_type=std_logic lab=ibias_ota}
 C {lab_pin.sym} 1520 1730 0 0 {name=lMONs sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 1700 0 0 {name=lMONb sig_type=std_logic lab=VDD}
 T {15 uA load} 1540 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1950 0 0 {name=RON W=1 L=72.7 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 0 1950 0 0 {name=RON W=1.41 L=102.98 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} 0 1920 0 0 {name=lRONp sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1980 0 0 {name=lRONm sig_type=std_logic lab=son}
 C {lab_pin.sym} -20 1950 0 0 {name=lRONb sig_type=std_logic lab=VSS}
 T {8 kOhm, 0.12 V} 40 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1950 0 0 {name=RZP W=1 L=35.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1950 0 0 {name=RZP W=1.41 L=50.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1920 0 0 {name=lRZPp sig_type=std_logic lab=stage1p}
 C {lab_pin.sym} 300 1980 0 0 {name=lRZPm sig_type=std_logic lab=zp}
 C {lab_pin.sym} 280 1950 0 0 {name=lRZPb sig_type=std_logic lab=VSS}
 T {12 kOhm nulling resistor, its zero adds phase at ff_cold} 340 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1950 0 0 {name=CCP model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1950 0 0 {name=CCP model=cap_mim_m3_1 W=22.21 L=22.21 MF=2 spiceprefix=X}
 C {lab_pin.sym} 600 1920 0 0 {name=lCCPa sig_type=std_logic lab=zp}
 C {lab_pin.sym} 600 1980 0 0 {name=lCCPb sig_type=std_logic lab=outp}
-T {2 pF Miller} 640 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1950 0 0 {name=RZN W=1 L=35.8 model=res_high_po spiceprefix=X mult=1}
+T {2 pF Miller, two units} 640 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 1950 0 0 {name=RZN W=1.41 L=50.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1920 0 0 {name=lRZNp sig_type=std_logic lab=stage1n}
 C {lab_pin.sym} 900 1980 0 0 {name=lRZNm sig_type=std_logic lab=zn}
 C {lab_pin.sym} 880 1950 0 0 {name=lRZNb sig_type=std_logic lab=VSS}
 T {12 kOhm nulling resistor, its zero adds phase at ff_cold} 940 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1950 0 0 {name=CCN model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1950 0 0 {name=CCN model=cap_mim_m3_1 W=22.21 L=22.21 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1200 1920 0 0 {name=lCCNa sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1200 1980 0 0 {name=lCCNb sig_type=std_logic lab=outn}
-T {2 pF Miller} 1240 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1950 0 0 {name=RIP W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1920 0 0 {name=lRIPp sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1500 1980 0 0 {name=lRIPm sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1480 1950 0 0 {name=lRIPb sig_type=std_logic lab=VSS}
-T {R_int 100 kOhm} 1540 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=RIN W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2170 0 0 {name=lRINp sig_type=std_logic lab=inn}
-C {lab_pin.sym} 0 2230 0 0 {name=lRINm sig_type=std_logic lab=xn}
-C {lab_pin.sym} -20 2200 0 0 {name=lRINb sig_type=std_logic lab=VSS}
-T {R_int 100 kOhm} 40 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=CIP model=cap_mim_m3_1 W=52.62 L=52.62 MF=1 spiceprefix=X}
+T {2 pF Miller, two units} 1240 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1950 0 0 {name=RIP1 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1920 0 0 {name=lRIP1p sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1500 1980 0 0 {name=lRIP1m sig_type=std_logic lab=rip1}
+C {lab_pin.sym} 1480 1950 0 0 {name=lRIP1b sig_type=std_logic lab=VSS}
+T {R_int 100 kOhm as four equal 25 kOhm segments in series} 1540 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=RIN1 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2170 0 0 {name=lRIN1p sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 2230 0 0 {name=lRIN1m sig_type=std_logic lab=rin1}
+C {lab_pin.sym} -20 2200 0 0 {name=lRIN1b sig_type=std_logic lab=VSS}
+T {R_int 100 kOhm as four equal 25 kOhm segments in series} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=CIP model=cap_mim_m3_1 W=26.23 L=26.23 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 2170 0 0 {name=lCIPa sig_type=std_logic lab=xp}
 C {lab_pin.sym} 300 2230 0 0 {name=lCIPb sig_type=std_logic lab=outn}
-T {C_int 5.57 pF for R_int C_int = 0.557 us} 340 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CIN model=cap_mim_m3_1 W=52.62 L=52.62 MF=1 spiceprefix=X}
+T {C_int 5.57 pF for R_int C_int = 0.557 us, four units sized on measured capacitance because equal area reads 0.6% high} 340 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=CIN model=cap_mim_m3_1 W=26.23 L=26.23 MF=4 spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=lCINa sig_type=std_logic lab=xn}
 C {lab_pin.sym} 600 2230 0 0 {name=lCINb sig_type=std_logic lab=outp}
-T {C_int 5.57 pF for R_int C_int = 0.557 us} 640 2240 0 0 0.2 0.2 {}
+T {C_int 5.57 pF for R_int C_int = 0.557 us, four units sized on measured capacitance because equal area reads 0.6% high} 640 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2200 0 0 {name=MRIN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 2170 0 0 {name=lMRINt sig_type=std_logic lab=xp}
 C {lab_pin.sym} 880 2200 0 0 {name=lMRINg sig_type=std_logic lab=rst}
@@ -325,6 +325,36 @@ C {lab_pin.sym} 880 2450 0 0 {name=lMINPg sig_type=std_logic lab=rst}
 C {lab_pin.sym} 920 2480 0 0 {name=lMINPs sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 920 2450 0 0 {name=lMINPb sig_type=std_logic lab=VDD}
 T {local inverter for rstb} 940 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2450 0 0 {name=RIP2 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2420 0 0 {name=lRIP2p sig_type=std_logic lab=rip1}
+C {lab_pin.sym} 1200 2480 0 0 {name=lRIP2m sig_type=std_logic lab=rip2}
+C {lab_pin.sym} 1180 2450 0 0 {name=lRIP2b sig_type=std_logic lab=VSS}
+T {second segment of R_int} 1240 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 2450 0 0 {name=RIP3 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2420 0 0 {name=lRIP3p sig_type=std_logic lab=rip2}
+C {lab_pin.sym} 1500 2480 0 0 {name=lRIP3m sig_type=std_logic lab=rip3}
+C {lab_pin.sym} 1480 2450 0 0 {name=lRIP3b sig_type=std_logic lab=VSS}
+T {third segment of R_int} 1540 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=RIP4 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2670 0 0 {name=lRIP4p sig_type=std_logic lab=rip3}
+C {lab_pin.sym} 0 2730 0 0 {name=lRIP4m sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 2700 0 0 {name=lRIP4b sig_type=std_logic lab=VSS}
+T {fourth segment of R_int} 40 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2700 0 0 {name=RIN2 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2670 0 0 {name=lRIN2p sig_type=std_logic lab=rin1}
+C {lab_pin.sym} 300 2730 0 0 {name=lRIN2m sig_type=std_logic lab=rin2}
+C {lab_pin.sym} 280 2700 0 0 {name=lRIN2b sig_type=std_logic lab=VSS}
+T {second segment of R_int} 340 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2700 0 0 {name=RIN3 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2670 0 0 {name=lRIN3p sig_type=std_logic lab=rin2}
+C {lab_pin.sym} 600 2730 0 0 {name=lRIN3m sig_type=std_logic lab=rin3}
+C {lab_pin.sym} 580 2700 0 0 {name=lRIN3b sig_type=std_logic lab=VSS}
+T {third segment of R_int} 640 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2700 0 0 {name=RIN4 W=1.41 L=107.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2670 0 0 {name=lRIN4p sig_type=std_logic lab=rin3}
+C {lab_pin.sym} 900 2730 0 0 {name=lRIN4m sig_type=std_logic lab=xn}
+C {lab_pin.sym} 880 2700 0 0 {name=lRIN4b sig_type=std_logic lab=VSS}
+T {fourth segment of R_int} 940 2740 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=inp}
@@ -338,3 +368,4 @@ T {Fully differential active-RC integrator. Two-stage OTA, NMOS-input folded cas
 T {CMFB senses outp and outn with RCP and RCN and steers the fold-node current through MEP and MEN against vcmo.} 0 -170 0 0 0.3 0.3 {}
 T {rst shorts the OTA inputs together, the first-stage outputs together and the outputs together, so the common-mode charge on CIP and CIN is kept.} 0 -140 0 0 0.3 0.3 {}
 T {Every PMOS mirror and the NMOS sinks carry source resistors with a drop of 0.12 to 0.15 V. The bias tracks 1/R of res_high_po, so the drops hold over corners.} 0 -110 0 0 0.3 0.3 {}
+T {Every res_high_po is 1.41 um wide, a width the kit draws, and no MIM unit is wider than the generator's 30 um.} 0 -80 0 0 0.3 0.3 {}
