@@ -89,3 +89,71 @@ Sensor step moved with the corner
   design-time run of benches/dev_sa_offset.sp at tt over mismatch seeds 1 to 8 gave 1.45, 1.76,
   1.34 and 1.85 mV rms at references 0, 0.4, -0.2 and 0.5 V, inside the 3 mV budget; eight seeds
   are too few for a sigma, and the 20-seed run comes with the mismatch benches.
+
+Resistors and capacitors the kit cannot draw
+--------------------------------------------
+
+- Seen: every res_high_po of dt_bias, dt_isink, dt_vga and dt_integ was 1 um wide, and C_int (52.6 um)
+  and C_c (31.5 um) were single MIM squares. The kit's generators draw high-resistance poly only at
+  0.35, 0.69, 1.41, 2.85 and 5.73 um and MIM sides of at most 30 um, so no layout could match.
+- Cause: the widths were taken from the model, which accepts any width.
+- Fix: every resistor is 1.41 um wide. R_L, R_CS and R_b are strings of one 1.41/6.9 segment (4, 8
+  and 18 segments), R_int is four 1.41/107.35 segments, and C_int and C_c are four 26.23 um and two
+  22.21 um MIM units, sized on measured capacitance because the perimeter term makes equal area
+  differ by 0.57%. R_int C_int moved by -0.04% at tt (operating point and AC of the old and new
+  devices), and the loop bench's phase margins by at most 1.1 deg at the four corners.
+
+Linearity at the cold corners
+-----------------------------
+
+- Seen: G at +-100 mV reached 1.211 at ss_cold and 1.203 at ff_cold (vga_dc), past the stretch
+  row's 1.2.
+- Cause: with tails 2:2:2 the outer pairs carry too little current to hold the gain up at the ends
+  of the range.
+- Fix: tails 3:2:3 (m = 3). G now lies within 0.987 and 1.162 at the four corners (vga_dc).
+
+Tail current over budget after the linearity fix
+------------------------------------------------
+
+- Seen: tails 3:2:3 with a boost diode of 8 fingers gave 144 uA of tail current at code 15 at tt,
+  against 110 uA, and 128 uA with all gain resistors 24% longer (design-time sweeps of dt_bias with
+  dt_isink, tail node held at 0.45 V, as bias_temp does).
+- Cause: the tail fingers copy the boosted diode one to one, and lowering the unit current pushes the
+  low codes further into weak inversion, where the boost acts almost exponentially and the first gain
+  step grows.
+- Fix: a diode of 10 fingers against 8 of tail, so the tails carry 0.8 of the boosted current with
+  the same law, the VGA pairs 0.9 as wide and R_L one segment longer. The tail is 94 uA at tt
+  (bias_temp).
+
+First gain step above 1.30
+--------------------------
+
+- Seen: with the base of 4.5 units the first adjacent gain ratio was 1.313 at tt (vga_dc) and 1.325
+  at ss_cold (design-time sweep), above the 1.30 that leaves the SAR's result 8 mV above 0.3 V.
+- Cause: at the lowest codes the boost and the pairs run in moderate inversion, so the gain grows as
+  about the 1.5th power of (code + base) there.
+- Fix: a base of 6 units. The first step is now the largest, at 1.268 to 1.277 over the four corners
+  (vga_dc), and the span G(15)/G(0) stays above 5.7 at every corner.
+
+Gain moved 14% over the supply range
+------------------------------------
+
+- Seen: at tt the gain at code 0 was 0.351 at 1.62 V and 0.403 at 1.98 V, which put G(0) at 0.399 at
+  ff_cold against the specification's 0.40 (design-time sweeps at tt with the supply moved).
+- Cause: channel-length modulation of the 1/2 reference and sink fingers and of the L=2 PMOS
+  mirrors. The sink units' drains follow the supply through the PMOS diode while the reference is a
+  diode at 0.64 V, and the beta multiplier's current moved 8% over the range.
+- Fix: reference and sink fingers of 2/4 and PMOS mirrors at L = 4. I_b now moves 5% and the tail 9%
+  over the range, and G(0) at tt spans 0.336 to 0.366.
+
+vcmi spread over temperature after the bias change
+--------------------------------------------------
+
+- Seen: after the bias change vcmi spanned 1.10 to 1.21 V over the four corners for any length of
+  its resistor, against its 1.1 to 1.2 V range (design-time operating points of dt_bias).
+- Cause: the IR part of vcmi rises with temperature faster than the Vgs part falls. The first cut
+  passed partly because its supply dependence lowered vcmi at ss_hot (1.62 V) and raised it at
+  ff_cold (1.98 V).
+- Fix: the Vgs device MD1 at 1/1, which gave the least spread of the sizes tried (0.090 V against
+  0.095 V for 2/0.5), and RX as eight 1.41/63 segments. vcmi reads 1.104 to 1.197 V over the four
+  corners (bias_temp), a margin of 4 and 3 mV.
