@@ -9,10 +9,10 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
-STIMULUS := build/stim/channel.spice build/stim/power.spice
+STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice
 COSIM := build/cosim/dt_trim_cosim.vvp
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners mc clean
 
 all: build
 
@@ -79,6 +79,18 @@ corners: build
 	@for corner in $(CORNERS); do \
 	  signoff sim $(MAIN) channel --corner $$corner --out build/signoff/channel_$$corner || exit 1; \
 	done
+
+# Every bench runs before the tables are printed, so that a failed row still shows its seeds.
+mc: build
+	@status=0; for bench in sa_offset offset nosig; do \
+	  signoff sim $(MAIN) $$bench --corner tt --samples 20 --out build/mc/$$bench || status=1; \
+	done; \
+	tclsh scripts/mc_figures.tcl build/mc/sa_offset 20 offset_a_0p3_mv offset_a_0p4_mv offset_a_0p5_mv \
+	  offset_a_plus_0p2_mv offset_a_minus_0p2_mv offset_b_0p3_mv offset_b_0p4_mv offset_b_0p5_mv \
+	  offset_b_plus_0p2_mv offset_b_minus_0p2_mv || status=1; \
+	tclsh scripts/mc_figures.tcl build/mc/offset 20 nosig_v held_v a_gain vos_mv residue_v || status=1; \
+	tclsh scripts/mc_figures.tcl build/mc/nosig 20 nosig_v nosig_abs_v || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -86,9 +86,9 @@ Sensor step moved with the corner
   corner (row sensor_step).
 
   The subtraction halves the signal at the latch, so its offset counts twice at the pins. A
-  design-time run of benches/dev_sa_offset.sp at tt over mismatch seeds 1 to 8 gave 1.45, 1.76,
-  1.34 and 1.85 mV rms at references 0, 0.4, -0.2 and 0.5 V, inside the 3 mV budget; eight seeds
-  are too few for a sigma, and the 20-seed run comes with the mismatch benches.
+  design-time offset deck of dt_sa over mismatch seeds 1 to 8 gave 1.34 to 1.85 mV rms, and the
+  20-seed sa_offset bench that replaced it gives sigma 1.46 to 1.74 mV at the five thresholds the
+  channel uses (schematic, tt), inside the 3 mV budget.
 
 Resistors and capacitors the kit cannot draw
 --------------------------------------------

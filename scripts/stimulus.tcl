@@ -37,6 +37,11 @@ proc dt::channel_plan {} {
     return $plan
 }
 
+# One frame with the sensor drivers static, for the no-signal and offset benches.
+proc dt::nosig_plan {} {
+    return [list [dt::frame none 1 main 0.2 -0.2]]
+}
+
 # PWL BUILDING
 # A level list is a list of {time_ns level}; pwl turns it into PWL pairs with the given edge.
 proc dt::pwl {levels high} {

@@ -35,3 +35,21 @@ expect_error stimulus.bad_reference {dt::frame main 1 main 0.2x -0.2} "*referenc
 expect_error stimulus.reference_out_of_range {dt::frame main 1 main 1.5 -0.2} "*reference*"
 expect_error stimulus.bad_start {dt::channel_levels [dt::channel_plan] 10050} "*whole number of chips*"
 expect_error stimulus.bad_logic_level {dt::pwl {{0 0} {100 2}} {{vdd}}} "*not 0 or 1*"
+
+# NO-SIGNAL FRAME
+array set nosigLevels [dt::channel_levels [dt::nosig_plan] 1000]
+expect stimulus.nosig_one_frame {lmap frame [dt::nosig_plan] { dict get $frame sensor }} none
+expect stimulus.nosig_drivers_static {
+    list [lsort -unique [lmap step $nosigLevels(drive_p) { lindex $step 1 }]] [lsort -unique [lmap step $nosigLevels(drive_n) { lindex $step 1 }]]
+} {0 1}
+expect stimulus.nosig_mixer_runs {list [level_at $nosigLevels(pn) 1100] [level_at $nosigLevels(pn) [expr {1000 + 7 * 200 + 100}]] [level_at $nosigLevels(pnb) [expr {1000 + 7 * 200 + 100}]]} {1 0 1}
+expect stimulus.nosig_reset {list [level_at $nosigLevels(rst) 500] [level_at $nosigLevels(rst) 1100] [level_at $nosigLevels(rst) 26700] [level_at $nosigLevels(rst) 26900]} {1 0 0 1}
+expect stimulus.nosig_switches_open_chip128 {list [level_at $nosigLevels(pn) 26700] [level_at $nosigLevels(pnb) 26700]} {0 0}
+expect stimulus.nosig_file_drivers {
+    set path [write_file nosig.spice ""]
+    dt::write_channel_stimulus $path [dt::nosig_plan] 1000
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regexp -all -inline -line {^vdrive_\S+ .*$} $text
+} {{vdrive_p_s drive_p_s 0 pwl(0 0)} {vdrive_n_s drive_n_s 0 pwl(0 {vdrv})}}
