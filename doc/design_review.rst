@@ -46,9 +46,9 @@ is said to be so, and its rows stand in ``signoff/pending``.
      - With k = code, code 0 has no tail at all, and with k = code + 1 the first gain steps are
        2.0, 1.5 and 1.33, too coarse for the window check.
      - serious
-     - An always-on base. The base is 4.5 units, not 3, because the pairs and tails run in moderate
+     - An always-on base. The base is 6 units, not 3, because the pairs and tails run in moderate
        inversion at the low codes and the gain grows faster than the square root of the tail.
-     - vga_dc step_min and ratio_max at every corner (row vga_step_ratio, at most 1.35). The
+     - vga_dc step_min and ratio_max at every corner (row vga_step_ratio, at most 1.30). The
        model's trim bench in 1 mV steps comes with the model (pending).
    * - DR5
      - With dt_integ integrating, C_int blocks DC and the VGA is unloaded, so vga_dc would read the
@@ -80,9 +80,10 @@ is said to be so, and its rows stand in ``signoff/pending``.
      - With an adjacent gain ratio of 1.44 a 40 mV step gives 0.29 V at code 0, and a -10 mV offset
        on comparator b keeps it there.
      - minor
-     - Adjacent ratio at most 1.35 and comparator sigma(offset) at most 3 mV.
-     - vga_dc ratio_max (row vga_step_ratio); sa thr_err_mv (row comparator_threshold). The trim
-       run on the model with the comparator offsets of the mismatch seeds comes with the model.
+     - Adjacent ratio at most 1.30 (DR12) and comparator sigma(offset) at most 3 mV.
+     - vga_dc ratio_max (row vga_step_ratio); sa thr_err_mv (row comparator_threshold); sa_offset
+       over 20 seeds (rows comparator_a_offset_* and comparator_b_offset_*). The trim run on the
+       model with the comparator offsets of the seeds comes with the model.
    * - DR10
      - The block budgets add up to 335 uA, a 33% margin to 0.8 mW, not 40%.
      - minor
@@ -99,3 +100,69 @@ is said to be so, and its rows stand in ``signoff/pending``.
      - The references of every frame are checked by the Tcl test stimulus.references; the Icarus
        run has a cmp_b stuck-low case; the channel bench holds the settled output inside 0.3 to
        0.5 V at every corner (row trim_window_transistors) and trim_ok high (row trim_success).
+   * - DR11
+     - Every res_high_po of dt_bias, dt_isink, dt_vga and dt_integ was 1 um wide, and C_int and C_c
+       were single MIM squares over 30 um, so dt_core could not be drawn to match its schematic.
+     - serious
+     - Every resistor is 1.41 um wide. R_L, R_CS and R_b are strings of one 1.41/6.9 segment, R_int
+       four 1.41/107.35 segments, C_int and C_c arrays of MIM units sized on measured capacitance.
+     - LVS of dt_core (signoff/dt_core.toml); every row rerun on the new sizes in the whole run.
+   * - DR12
+     - At the built ratio of 1.322 the SAR's result can sit 2.6 mV above 0.3 V, inside the
+       comparators' error, and the model's trim rows use exact thresholds.
+     - serious
+     - The ratio is held to 1.30 at every code and corner (base of 6 units), so the SAR alone ends
+       at 0.308 V or more. We took this branch rather than a bound on the comparator error,
+       because comparator b's worst offset at 0.3 V over the 20 seeds (-3.05 mV, sa_offset) already
+       exceeds the 2.6 mV the old ratio left.
+     - vga_dc ratio_max against row vga_step_ratio (at most 1.30) at every corner. The trim on the
+       model in 0.1 mV steps with each seed's comparator offsets comes with the model.
+   * - DR13
+     - 20 seeds of three offset decks, drift, dt_core's DRC, LVS and extraction, four faults and the
+       flow could take 30 to 35 minutes of CI.
+     - serious
+     - Each mismatch bench runs under a minute a seed (13 to 40 s), the transistor no-signal row
+       runs at code 15 with no trim, faults aim at short benches, and the CI wall and CPU time are
+       recorded at each landing.
+     - The CI time of each landing in doc/corners.rst.
+   * - DR14
+     - The logic bench runs with no corner and cannot read the corners' parameter tables.
+     - serious
+     - Parameter sets in tests/cases/ from a committed generator.
+     - Comes with the model and the logic bench (pending).
+   * - DR15
+     - One seed draws differently in different decks, so a residue taken across decks carries
+       about 26 mV rms of pure difference.
+     - minor
+     - The OTA offset and the residue come from one deck (bench offset), and model and transistors
+       are compared by their spread over the seeds.
+     - offset bench over 20 seeds (row integrator_offset), nosig bench over 20 seeds (row
+       no_signal_transistors_mismatch).
+   * - DR16
+     - Dropping every wire estimate when dt_core is drawn would leave the undrawn nets between blocks
+       without routing load.
+     - minor
+     - dt_core loses only its own estimates; dt_ana keeps those on the nets between blocks.
+     - spice/dt_core.spice and spice/dt_ana.spice; LVS of dt_core, which refuses ideal elements.
+   * - DR17
+     - A start-up figure read from a device inside dt_bias fails once dt_core is extracted flat.
+     - minor
+     - The startup bench runs dt_core with dt_integ's bias input and reads the current at the
+       ibias_ota port; bias_temp reads vcmi at its port and the tail current through the VGA
+       outputs held at the supply.
+     - startup and bias_temp at every corner.
+   * - DR18
+     - A leak taken from dt_integ alone misses the comparators' load.
+     - minor
+     - The model's leak comes from a run of dt_integ with both dt_sa at its outputs.
+     - Comes with the model (pending).
+   * - DR19
+     - No noise bench, and signoff sim with its default folder rewrites the whole run's table.
+     - minor
+     - A noise bench with unlocked figures; design runs use --out.
+     - Comes with the datasheet (pending).
+   * - DR20
+     - A layout picture drawn through Python goes against the project's Tcl scripts.
+     - minor
+     - The picture is drawn from Tcl where a route works.
+     - The layout picture's generator and the README's note on it.
