@@ -142,9 +142,13 @@ let sa_avg_ua = -iavg * 1e6
 * THRESHOLD SEARCH
 * Two decisions a run, the first leaving q at a known level, the second at the reference plus an
 * overdrive bisected over +-20 mV. The second comes 2.9 us after the input step, because the
-* subtraction network settles in about 0.4 us. Every run is a new plot, so its result is carried back to the
-* plot of the decision sequence, which holds the search state.
-alter @Vclk[pwl] = [ 0 0 20e-9 0 21e-9 $&vh 120e-9 $&vh 121e-9 0 3020e-9 0 3021e-9 $&vh 3120e-9 $&vh 3121e-9 0 ]
+* subtraction network settles in about 0.4 us. Every run is a new plot, so its results are carried back
+* to the plot of the decision sequence, which holds the search state.
+* The clock must swing to the supply. The kit buffer reads half the supply as low at fs (trip point
+* 0.91 V at -20 C), and a clock that never arrives leaves q at its operating point, so a first decision
+* that did not leave q at its known level is a failed measure.
+let rail = v(vdd)[0]
+alter @Vclk[pwl] = [ 0 0 20e-9 0 21e-9 $&rail 120e-9 $&rail 121e-9 0 3020e-9 0 3021e-9 $&rail 3120e-9 $&rail 3121e-9 0 ]
 let vcm = (v(refp)[0] + v(refn)[0]) / 2
 let refs = vector(5)
 let refs[0] = 0.4
@@ -177,13 +181,22 @@ while r < 5
       alter @Vrefn[pwl] = [ 0 $&rb 1e-6 $&rb ]
       tran 1n 3130n
       set searchplot = $curplot
+      let qfirst = -10
       let qend = -10
+      meas tran qfirst find v(q) at=115e-9
       meas tran qend find v(q) at=3115e-9
+      set firstlevel = $&qfirst
       set qlevel = $&qend
       setplot $mainplot
       destroy $searchplot
+      let qfirst = $firstlevel
       let qend = $qlevel
-      if qend < -5
+      if qfirst < -5 | qend < -5
+        let bad = bad + 1
+      end
+      let held = qfirst gt vh
+      if held ne prior
+        echo first decision at reference $&vr left q at $&qfirst
         let bad = bad + 1
       end
       if qend > vh

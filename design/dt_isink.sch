@@ -70,18 +70,18 @@ C {lab_pin.sym} 1180 450 0 0 {name=lMPBg sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1220 480 0 0 {name=lMPBs sig_type=std_logic lab=g}
 C {lab_pin.sym} 1220 450 0 0 {name=lMPBb sig_type=std_logic lab=VDD}
 T {unity mirror output, I1 into the boost} 1240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MB1 W=1 L=1.4 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MB1 W=1 L=1.4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lMB1t sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 700 0 0 {name=lMB1g sig_type=std_logic lab=d}
 C {lab_pin.sym} 20 730 0 0 {name=lMB1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=lMB1b sig_type=std_logic lab=VSS}
-T {boost diode, 10 fingers against 8 of tail, same finger as the tails so their thresholds track} 40 740 0 0 0.2 0.2 {}
+T {boost diode, 12 fingers against 8 of tail, same finger as the tails so their thresholds track} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MTA W=1 L=1.4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=lMTAt sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 280 700 0 0 {name=lMTAg sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 730 0 0 {name=lMTAs sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 700 0 0 {name=lMTAb sig_type=std_logic lab=VSS}
-T {tail a, m = 3 of the m:2:m split, for G within 0.8 to 1.2; about 95 uA in all at the top code} 340 740 0 0 0.2 0.2 {}
+T {tail a, m = 3 of the m:2:m split, for G within 0.8 to 1.2; about 80 uA in all at the top code} 340 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MTB W=1 L=1.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=lMTBt sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 580 700 0 0 {name=lMTBg sig_type=std_logic lab=g}

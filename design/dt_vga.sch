@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA1 W=28.8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA1 W=28.8 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lMA1t sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=lMA1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 230 0 0 {name=lMA1s sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 20 200 0 0 {name=lMA1b sig_type=std_logic lab=VSS}
-T {n side of pair a, n = 16 units of 1.8/0.5} 40 240 0 0 0.2 0.2 {}
+T {n side of pair a, n = 16 fingers of 1.8/0.5, nf as drawn so the narrow-width effect is the layout's} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MA2 W=1.8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=lMA2t sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 200 0 0 {name=lMA2g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 230 0 0 {name=lMA2s sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 320 200 0 0 {name=lMA2b sig_type=std_logic lab=VSS}
 T {unit side of pair a} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MB1 W=7.2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MB1 W=7.2 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=lMB1t sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 200 0 0 {name=lMB1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 230 0 0 {name=lMB1s sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 620 200 0 0 {name=lMB1b sig_type=std_logic lab=VSS}
 T {centre pair, 4 units each} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MB2 W=7.2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MB2 W=7.2 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=lMB2t sig_type=std_logic lab=outp}
 C {lab_pin.sym} 880 200 0 0 {name=lMB2g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 230 0 0 {name=lMB2s sig_type=std_logic lab=tail_b}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=lMC1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1220 230 0 0 {name=lMC1s sig_type=std_logic lab=tail_c}
 C {lab_pin.sym} 1220 200 0 0 {name=lMC1b sig_type=std_logic lab=VSS}
 T {unit side of pair c} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MC2 W=28.8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MC2 W=28.8 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=lMC2t sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1480 200 0 0 {name=lMC2g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 230 0 0 {name=lMC2s sig_type=std_logic lab=tail_c}

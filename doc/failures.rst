@@ -157,3 +157,29 @@ vcmi spread over temperature after the bias change
 - Fix: the Vgs device MD1 at 1/1, which gave the least spread of the sizes tried (0.090 V against
   0.095 V for 2/0.5), and RX as eight 1.41/63 segments. vcmi reads 1.104 to 1.197 V over the four
   corners (bias_temp), a margin of 4 and 3 mV.
+
+Comparator search without a clock at the fs corners
+---------------------------------------------------
+
+- Seen: the sa bench at fs_cold and fs_hot (crossed corners, schematic) gave a threshold error of
+  19.98 mV, the edge of its +-20 mV search, at every reference and from both prior states.
+- Cause: the search drove the kit clock buffer's input only to half the supply, 0.9 V. At fs the
+  buffer trips at 0.908 V (-20 C) and 0.938 V (85 C), so the comparator saw no clock and q kept its
+  operating-point state. The comparator itself was never at fault.
+- Fix: the search clock swings to the supply, as the decision sequence and sa_offset already did,
+  and a run whose first decision does not leave q at its known level is a failed measure. fs_cold
+  now reads 1.78 mV and fs_hot 1.70 mV.
+
+Extracted gain 8% above the schematic's
+---------------------------------------
+
+- Seen: the first extraction of dt_core gave 2.34 to 2.45 at code 15 (core bench), where the
+  schematic gave 2.10 to 2.28.
+- Cause: the schematic drew each n side of the offset pairs as one 28.8 um device and the centre
+  pair as 7.2 um devices, while the layout draws 1.8 um fingers. The narrow-width effect of the
+  fingers moves their threshold and current apart from one wide device.
+- Fix: the schematic gives the pairs nf = 16 and 4, as drawn, so both simulate the same fingers. The
+  gain then rose to 0.41 at code 0 at ff_cold (vga_dc), and the boost diode went from 10 to 12
+  fingers against the 8 of tail, which lowers every tail by about 17%. vga_dc now gives G(0) 0.296 to
+  0.360 and G(15) 2.15 to 2.35 over the four corners, the largest step 1.288, and the tail is 87 uA
+  at tt (bias_temp).
