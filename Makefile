@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/dawn_trim.toml
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -11,12 +12,13 @@ LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice
 COSIM := build/cosim/dt_trim_cosim.vvp
+LAYOUT := build/layout/dt_core.gds
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners mc clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners mc layout core layout-png clean
 
 all: build
 
-build: netlists stimulus cosim
+build: netlists stimulus cosim $(LAYOUT)
 
 # NETLISTS
 # xschem comments out the top cell's .subckt and .ends lines, so they are restored for the
@@ -47,6 +49,27 @@ cosim: $(COSIM)
 $(COSIM): rtl/dt_trim.sv rtl/dt_trim_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s dt_trim_cosim -o $@ rtl/dt_trim_cosim.sv rtl/dt_trim.sv
+
+# LAYOUT OF DT_CORE
+# Magic waits for commands after an error in its script, so its input is closed. The script
+# removes the old GDS first, so a run that stops early leaves none.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/dt_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dt_core.tcl </dev/null >build/layout/dt_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/dt_core.log"; grep -m5 -i error build/layout/dt_core.log; exit 1; }
+
+# dt_core signed off as drawn, then the VGA benches of the main configuration
+core: build layout
+	signoff run signoff/dt_core.toml
+	signoff sim $(MAIN) vga_dc vga_ac --out build/core_vga
+
+# Magic needs a display for its layer styles: Debian's xvfb provides one.
+layout-png: layout
+	rm -f doc/dt_core_layout.png
+	xvfb-run -a magic -d X11 -noconsole -rcfile $(MAGICRC) layout/plot.tcl </dev/null >build/layout/plot.log 2>&1
+	@test -s doc/dt_core_layout.png || { echo "magic wrote no doc/dt_core_layout.png; see build/layout/plot.log"; exit 1; }
 
 # TESTS
 tcl-tests:

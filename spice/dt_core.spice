@@ -2,11 +2,4 @@
 xbias VDD VSS nbias ibias_ota vcmi vcmo dt_bias
 xsink VDD VSS nbias code3 code2 code1 code0 tail_a tail_b tail_c dt_isink
 xvga VDD VSS inp inn outp outn rst vcmi tail_a tail_b tail_c dt_vga
-
-* WIRE ESTIMATES
-* Until dt_core is drawn, the tail and bias nets carry an estimate of their routing.
-cwa tail_a VSS 10f
-cwb tail_b VSS 10f
-cwc tail_c VSS 10f
-cwn nbias VSS 20f
 .ends

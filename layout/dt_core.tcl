@@ -1,0 +1,512 @@
+# OUTPUT
+set out [file normalize build/layout]
+file mkdir $out
+foreach stale [glob -nocomplain -directory $out *.mag dt_core.gds] { file delete $stale }
+cd $out
+
+drc off
+box 0 0 0 0
+load dt_core
+box 0 0 0 0
+
+# GRID
+set pitch 0.6           ;# met2 track pitch
+set gap 0.45            ;# terminal metal to the first track
+set bus_x 85.5          ;# left edge of the met3 bus
+set column_pitch 0.8
+set bus_order {
+    VSS inp inn rst rstb tail_a tail_b tail_c d g outp outn code0 code1 code2 code3
+    sum d1 d2 d3 d4 st pgate nbias rs ibias_ota vcmi vx vcmo vo VDD
+}
+set ports {VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo}
+
+# SHAPES
+proc um {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square v1 $x $y 0.13 }
+proc via2 {x y} { square v2 $x $y 0.14 }
+proc via3 {x y} { square v3 $x $y 0.16 }
+
+proc column {net} {
+    set index [lsearch -exact $::bus_order $net]
+    if {$index < 0} { error "no bus column for $net" }
+    expr {$::bus_x + 0.4 + $index * $::column_pitch}
+}
+
+# DEVICE CELLS
+# One generated cell for each size, placed by its origin. Every MOS has its gate contact on top
+# only, so that its source and drain stubs leave downwards past the bare poly end.
+proc unit {kind args} {
+    set key "$kind $args"
+    if {![info exists ::units($key)]} {
+        switch $kind {
+            n - p {
+                lassign $args w l nf
+                set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+                magic::gencell sky130::$device probe w $w l $l nf $nf guard 0 topc 1 botc 0
+            }
+            r { magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 probe w 1.41 l [lindex $args 0] nx 1 guard 0 }
+            c { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w [lindex $args 0] l [lindex $args 0] }
+        }
+        set ::units($key) [instance list celldef probe]
+        select cell probe
+        delete
+    }
+    return $::units($key)
+}
+
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x]um [um $y]um
+    identify $name
+}
+
+# ELEMENTS
+# {n|p NAME W L NF GATE STRIPES} with the stripes' nets from the left, or {r NAME L TOP BOTTOM}.
+# A MOS dummy has the gate "-" and is tied on met1 to its first stripe's net. The row line y is
+# a MOS's diffusion top or a resistor's body centre; stubs are {x from net}.
+proc shape {element x y} {
+    if {[lindex $element 0] eq "r"} {
+        lassign $element kind name l top bottom
+        set body [expr {($l - 0.16) / 2.0}]   ;# the generator draws the body 0.16 um short
+        set centre [expr {$x + 0.705}]         ;# contact heads 2.13 um long
+        return [dict create width 1.41 origin [list $centre $y] \
+                    top [expr {$y + $body + 2.13}] bottom [expr {$y - $body - 2.13}] \
+                    up [list [list $centre [expr {$y + $body + 1.5}] $top]] \
+                    down [list [list $centre [expr {$y - $body - 1.5}] $bottom]]]
+    }
+    lassign $element kind name w l nf gate stripes
+    set finger [expr {$l + 0.29}]
+    set width [expr {$l < 0.25 ? 0.73 : $nf * $finger + 0.29}]
+    set first [expr {$x + $width / 2.0 - $nf * $finger / 2.0}]
+    set last [expr {$first + $nf * $finger}]
+    set gate_top [expr {$y + ($kind eq "n" ? 0.39 : 0.435)}]   ;# gate contact met1, 0.23 um tall
+    set stripe [expr {$y - $w + min(0.3, $w / 2.0)}]
+    set up {}
+    set down {}
+    if {$gate eq "-"} {
+        lappend down [list $first $stripe [lindex $stripes 0]]
+    } else {
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend up [list [expr {$first + ($k + 0.5) * $finger}] [expr {$gate_top - 0.23}] $gate]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend down [list [expr {$first + $k * $finger}] $stripe [lindex $stripes $k]]
+        }
+    }
+    set lift [expr {$kind eq "n" ? 0.155 : 0.18}]   ;# cell origin above the diffusion centre
+    dict create width $width origin [list [expr {$x + $width / 2.0}] [expr {$y - $w / 2.0 + $lift}]] \
+        top $gate_top bottom [expr {$y - $w}] up $up down $down first $first last $last
+}
+
+# ROWS
+# Every net of a row gets a met2 track above the row (gates, top ends) or below it (stripes,
+# bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run out
+# to their bus columns.
+proc keys {stubs} {
+    set keys {}
+    foreach stub $stubs {
+        set key [lindex [split [lindex $stub 2] :] 0]
+        if {$key ni $keys} { lappend keys $key }
+    }
+    return $keys
+}
+
+proc row {x top spacing exit elements} {
+    global pitch gap
+    set lefts {}
+    set up {}
+    set down {}
+    set high -1e9
+    set low 1e9
+    set cursor $x
+    foreach element $elements {
+        set geometry [shape $element $cursor 0.0]
+        lappend lefts $cursor
+        lappend up {*}[dict get $geometry up]
+        lappend down {*}[dict get $geometry down]
+        set high [expr {max($high, [dict get $geometry top])}]
+        set low [expr {min($low, [dict get $geometry bottom])}]
+        set cursor [expr {$cursor + [dict get $geometry width] + $spacing}]
+    }
+    set above [keys $up]
+    set below [keys $down]
+    set y [expr {$top - $high - ([llength $above] ? $gap + ([llength $above] - 1) * $pitch + 0.35 : 0.3)}]
+
+    # devices
+    foreach element $elements left $lefts {
+        set geometry [shape $element $left $y]
+        lassign [dict get $geometry origin] origin_x origin_y
+        if {[lindex $element 0] eq "r"} {
+            place [unit r [lindex $element 2]] [lindex $element 1] $origin_x $origin_y
+            continue
+        }
+        lassign $element kind name w l nf gate
+        place [unit $kind $w $l $nf] $name $origin_x $origin_y
+        if {$gate eq "-"} {
+            rect m1 [expr {[dict get $geometry first] - 0.115}] [expr {$y - min(0.3, $w / 2.0)}] \
+                [expr {[dict get $geometry last] + 0.115}] [dict get $geometry top]
+        }
+    }
+
+    # stubs and vias
+    set levels {}
+    set index 0
+    foreach key $above {
+        dict set levels up:$key [expr {$y + $high + $gap + $index * $pitch}]
+        incr index
+    }
+    set index 0
+    foreach key $below {
+        dict set levels down:$key [expr {$y + $low - $gap - $index * $pitch}]
+        incr index
+    }
+    set runs {}
+    foreach side {up down} stubs [list $up $down] {
+        foreach stub $stubs {
+            lassign $stub stub_x from net
+            set from [expr {$from + $y}]
+            set level [dict get $levels $side:[lindex [split $net :] 0]]
+            if {$side eq "up"} {
+                rect m1 [expr {$stub_x - 0.13}] $from [expr {$stub_x + 0.13}] [expr {$level + 0.2}]
+            } else {
+                rect m1 [expr {$stub_x - 0.13}] [expr {$level - 0.2}] [expr {$stub_x + 0.13}] $from
+            }
+            via1 $stub_x $level
+            dict lappend runs [list $net $level] $stub_x
+        }
+    }
+
+    # tracks
+    dict for {run xs} $runs {
+        lassign $run net level
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.35}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]
+        if {[string first : $net] < 0} {
+            set bus [column $net]
+            if {$exit eq "right"} {
+                set right [expr {$bus + 0.35}]
+                via2 $bus $level
+            } else {
+                hop [expr {$::block_x - 2.2}] $bus $level
+                set left [expr {$::block_x - 2.55}]
+            }
+            lappend ::taps($net) $level
+            lappend ::crossings [list $net $level]
+        }
+        rect m2 $left [expr {$level - 0.15}] $right [expr {$level + 0.15}]
+    }
+
+    set ::row_right [expr {max($::row_right, $cursor - $spacing)}]
+    set ::block_exit $exit
+    expr {$y + $low - ([llength $below] ? $gap + ([llength $below] - 1) * $pitch + 0.35 : 0.3)}
+}
+
+proc pattern {pattern legend} {
+    set elements {}
+    foreach letter [split [string map {" " ""} $pattern] ""] {
+        set fields [lassign [dict get $legend $letter] prefix kind]
+        dict incr ::counts $prefix
+        lappend elements [list $kind ${prefix}_[dict get $::counts $prefix] {*}$fields]
+    }
+    return $elements
+}
+
+# Series strings, each through its letter's segments from left to right, with both ends on the
+# side the string names
+proc resistors {prefix pattern length strings} {
+    set letters [split [string map {" " ""} $pattern] ""]
+    set total [dict create]
+    foreach letter $letters { dict incr total $letter }
+    set count [dict create]
+    set elements {}
+    foreach letter $letters {
+        dict incr count $letter
+        set k [dict get $count $letter]
+        set name ${prefix}_$letter$k
+        if {$letter eq "D"} {
+            lappend elements [list r $name $length VSS VSS]
+            continue
+        }
+        lassign [dict get $strings $letter] first last side
+        set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
+        set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
+        if {($k % 2 == 1) == ($side eq "top")} {
+            lappend elements [list r $name $length $before $after]
+        } else {
+            lappend elements [list r $name $length $after $before]
+        }
+    }
+    return $elements
+}
+
+# BLOCKS
+# Rows in a tap ring, p+ to VSS or n+ in an n-well to VDD. The ring's supply tracks land on it.
+proc block_begin {x top} {
+    set ::block_x $x
+    set ::block_top $top
+    set ::row_right $x
+    set ::crossings {}
+    set ::strips {}
+}
+
+proc ring {x1 y1 x2 y2 tap contact} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}]  $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.6}] $y2  [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+        rect li [expr {$a + 0.135}] [expr {$b + 0.135}] [expr {$c - 0.135}] [expr {$d - 0.135}]
+        rect m1 [expr {$a + 0.135}] [expr {$b + 0.135}] [expr {$c - 0.135}] [expr {$d - 0.135}]
+    }
+    foreach {a b c d} [list [expr {$x1 + 0.5}] [expr {$y1 + 0.215}] [expr {$x2 - 0.5}] [expr {$y1 + 0.385}] \
+                            [expr {$x1 + 0.5}] [expr {$y2 - 0.385}] [expr {$x2 - 0.5}] [expr {$y2 - 0.215}] \
+                            [expr {$x1 + 0.215}] [expr {$y1 + 0.5}] [expr {$x1 + 0.385}] [expr {$y2 - 0.5}] \
+                            [expr {$x2 - 0.385}] [expr {$y1 + 0.5}] [expr {$x2 - 0.215}] [expr {$y2 - 0.5}]] {
+        rect $contact $a $b $c $d
+        rect mcon $a $b $c $d
+    }
+}
+
+# A tap strip between two rows keeps every n+ diffusion of a wide array within 15 um of a p+ tap
+# (LU.2).
+proc strip {top} {
+    lappend ::strips [expr {$top - 0.6}]
+    expr {$top - 1.2}
+}
+
+proc block_end {bottom kind} {
+    set x1 [expr {$::block_x - 1.4}]
+    set x2 [expr {$::row_right + 1.4}]
+    set y1 [expr {$bottom - 1.0}]
+    set y2 [expr {$::block_top + 1.0}]
+    if {$kind eq "p"} {
+        ring $x1 $y1 $x2 $y2 nsd nsc
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        set supply VDD
+    } else {
+        ring $x1 $y1 $x2 $y2 psd psc
+        set supply VSS
+    }
+    foreach level $::strips {
+        rect psd $x1 [expr {$level - 0.3}] $x2 [expr {$level + 0.3}]
+        rect psc [expr {$x1 + 0.7}] [expr {$level - 0.085}] [expr {$x2 - 0.7}] [expr {$level + 0.085}]
+        rect li [expr {$x1 + 0.135}] [expr {$level - 0.165}] [expr {$x2 - 0.135}] [expr {$level + 0.165}]
+    }
+    foreach crossing $::crossings {
+        lassign $crossing net level
+        if {$net eq $supply} { via1 [expr {$::block_exit eq "right" ? $x2 - 0.3 : $x1 + 0.3}] $level }
+    }
+    if {$x2 > $::bus_x - 1.0 && $::block_exit eq "right"} { error "block reaches into the bus at x = $x2" }
+    set ::block_box [list $x1 $y1 $x2 $y2]
+    expr {$y1 - ($kind eq "p" ? 3.0 : 2.5)}
+}
+
+# Tracks from a block right of the bus cross the other blocks' met2 tracks on met4.
+proc hop {x bus level} {
+    via2 $x $level
+    rect m3 [expr {$x - 0.3}] [expr {$level - 0.25}] [expr {$x + 0.3}] [expr {$level + 0.25}]
+    via3 $x $level
+    rect m4 [expr {$bus - 0.3}] [expr {$level - 0.2}] [expr {$x + 0.3}] [expr {$level + 0.2}]
+    via3 $bus $level
+}
+
+# PMOS MIRRORS
+# The sink's unity mirror MPA, MPB (A, B) and the bias mirror MP1 to MP4 (1 to 4) with the
+# start-up pull-up MS1 (S), below the VDD rail. Dummies are single 8/4 fingers.
+set legend {
+    D {pd p 8 4 1 - {VDD VDD}}
+    A {mpa p 8 4 8 sum {VDD sum VDD sum VDD sum VDD sum VDD}}
+    B {mpb p 8 4 8 sum {VDD g VDD g VDD g VDD g VDD}}
+    1 {mp1 p 8 4 1 pgate {VDD nbias}}
+    2 {mp2 p 8 4 1 pgate {VDD pgate}}
+    3 {mp3 p 8 4 1 pgate {VDD vcmi}}
+    4 {mp4 p 8 4 1 pgate {VDD vcmo}}
+    S {ms1 p 0.42 20 1 VSS {VDD st}}
+}
+set top 0.0
+block_begin 2.0 $top
+set next [row 2.0 $top 0.42 right [pattern "D A B D" $legend]]
+set next [row 2.0 $next 0.42 right [pattern "D 3 1 2 4 3 D S" $legend]]
+set top [block_end $next p]
+set mirror_box $::block_box
+
+# NMOS 2/4 ARRAY
+# Reference MN1 (R), its copies MN2 (K), the OTA bias MO1 (O), the sink's base MU0 (U) and the
+# binary units MU1 to MU4 (1 to 4). The lower three active rows are the upper three turned by
+# 180 degrees, so every group has its centroid at the centre.
+set legend {
+    D {md n 2 4 1 - {VSS VSS}}
+    R {mn1 n 2 4 1 nbias {VSS nbias}}
+    K {mn2 n 2 4 1 nbias {rs pgate}}
+    O {mo1 n 2 4 1 nbias {VSS ibias_ota}}
+    U {mu0 n 2 4 1 nbias {VSS sum}}
+    1 {mu1 n 2 4 1 nbias {VSS d1}}
+    2 {mu2 n 2 4 1 nbias {VSS d2}}
+    3 {mu3 n 2 4 1 nbias {VSS d3}}
+    4 {mu4 n 2 4 1 nbias {VSS d4}}
+}
+set array {
+    "D D D D D D D D D D D D D D D"
+    "D 4 K O 3 U 4 K O 2 4 U K O D"
+    "D O 3 U K 4 R 1 R 4 K U 3 O D"
+    "D K 4 O U 3 4 K O 2 U 4 O K D"
+    "D K O 4 U 2 O K 4 3 U O 4 K D"
+    "D O 3 U K 4 R 1 R 4 K U 3 O D"
+    "D O K U 4 2 O K 4 U 3 O K 4 D"
+    "D D D D D D D D D D D D D D D"
+}
+block_begin 2.0 $top
+set next $top
+foreach line $array {
+    if {$next != $top} { set next [strip $next] }
+    set next [row 2.0 $next 0.42 right [pattern $line $legend]]
+}
+set top [block_end $next n]
+set array_box $::block_box
+
+# SWITCHES, START-UP AND DIODES
+# The sink's drain switches, the start-up kick MS2 and sense MS3, and the Vgs diodes MD1, MD2.
+set elements {
+    {n msw0 1 0.15 1 code0 {d1 sum}}
+    {n msw1 1 0.15 1 code1 {d2 sum}}
+    {n msw2 2 0.15 1 code2 {d3 sum}}
+    {n msw3 4 0.15 1 code3 {d4 sum}}
+    {n ms2 1 1 1 st {VSS pgate}}
+    {n ms3_1 4 2 1 nbias {VSS st}}
+    {n ms3_2 4 2 1 nbias {VSS st}}
+    {n md1 1 1 1 vx {VSS vx}}
+    {n md2 1 2 1 vo {VSS vo}}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.6 right $elements]
+set top [block_end $next n]
+
+# RESISTOR ARRAY
+# R_L of both sides (P, N), R_CS (C) and R_b (B) in 1.41/6.9 segments, mirror-symmetric about the
+# centre with P and N interleaved. R_L runs from VDD on top, R_CS and R_b end at the bottom.
+set strings {
+    P {VDD outp top}
+    N {VDD outn top}
+    C {g d bottom}
+    B {rs VSS bottom}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.48 right [resistors ra "D BCBPBNBCBBCBNBPBC CBPBNBCBBCBNBPBCB D" 6.9 $strings]]
+set top [block_end $next r]
+
+# BOOST DIODE AND TAILS
+# MB1 (K) and the tails MTA, MTB, MTC (A, B, C) in 1/1.4 fingers, A and C mirrored.
+set legend {
+    D {mtd n 1 1.4 1 - {VSS VSS}}
+    K {mbd n 1 1.4 1 d {VSS d}}
+    A {mta n 1 1.4 1 g {VSS tail_a}}
+    B {mtb n 1 1.4 1 g {VSS tail_b}}
+    C {mtc n 1 1.4 1 g {VSS tail_c}}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.42 right [pattern "D K A C K K B K K K C A K K K B K K A C K D" $legend]]
+set top [block_end $next n]
+
+# VGA PAIRS
+# Fingers of 1.8/0.5. Pair a is 16 fingers of MA1 (a) around MA2 (s), pair b is MB1 and MB2
+# (b, B) interdigitated, pair c is 16 fingers of MC2 (c) around MC1 (t).
+set legend {
+    D {mvd n 1.8 0.5 1 - {VSS VSS}}
+    a {ma1 n 1.8 0.5 1 inp {tail_a outn}}
+    s {ma2 n 1.8 0.5 1 inn {tail_a outp}}
+    b {mb1 n 1.8 0.5 1 inp {tail_b outn}}
+    B {mb2 n 1.8 0.5 1 inn {tail_b outp}}
+    t {mc1 n 1.8 0.5 1 inp {tail_c outn}}
+    c {mc2 n 1.8 0.5 1 inn {tail_c outp}}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.42 right [pattern "D aaaaaaaasaaaaaaaa D bBBbbBBb D cccccccctcccccccc D" $legend]]
+set top [block_end $next n]
+
+# INPUT RESET
+set elements {
+    {n mrn1 1 0.15 1 rst {vcmi inp}}
+    {n mrn2 1 0.15 1 rst {vcmi inn}}
+    {n mi1 0.65 0.15 1 rst {VSS rstb}}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.6 right $elements]
+set top [block_end $next n]
+
+set elements {
+    {p mrp1 2 0.15 1 rstb {vcmi inp}}
+    {p mrp2 2 0.15 1 rstb {vcmi inn}}
+    {p mi2 1.3 0.15 1 rst {VDD rstb}}
+}
+block_begin 2.0 $top
+set next [row 2.0 $top 0.6 right $elements]
+set top [block_end $next p]
+set edge [expr {[lindex $::block_box 1] - 0.4}]
+
+# VCMI AND VCMO RESISTORS
+# RX (8 segments of 1.41/63.0) and RO (6 of 1.41/70.66) right of the bus, between dummies.
+set pitch 0.8             ;# room for the met3 pads of the met4 hops
+set side_x [expr {[column VDD] + 3.5}]
+block_begin $side_x 0.0
+set next [row $side_x 0.0 0.48 left [resistors rx "D XXXXXXXX D" 63.0 {X {vcmi vx top}}]]
+set next [block_end $next r]
+block_begin $side_x $next
+set next [row $side_x $next 0.48 left [resistors ro "D OOOOOO D" 70.66 {O {vcmo vo top}}]]
+block_end $next r
+
+# VCMI CAPACITOR
+# CX over the bias array. The top plate and the bottom plate's met4 strip run right on met4 to
+# the vcmi and VSS columns.
+lassign $array_box x1 y1 x2 y2
+set cx [expr {($x1 + $x2) / 2.0}]
+set cy [expr {($y1 + $y2) / 2.0}]
+place [unit c 20] cx $cx $cy
+rect m4 [expr {$cx - 3.0}] [expr {$cy + 9.0}] [expr {$cx + 3.0}] [expr {$cy + 13.0}]
+rect m4 [expr {$cx - 3.0}] [expr {$cy + 12.4}] [expr {[column vcmi] + 0.3}] [expr {$cy + 13.0}]
+via3 [column vcmi] [expr {$cy + 12.7}]
+lappend taps(vcmi) [expr {$cy + 12.7}]
+rect m4 [expr {$cx + 10.43}] [expr {$cy - 0.3}] [expr {[column VSS] + 0.3}] [expr {$cy + 0.3}]
+via3 [column VSS] $cy
+lappend taps(VSS) $cy
+
+# VDD RAIL
+# The top side of the PMOS ring widened into a met1 rail that runs to the VDD column.
+lassign $mirror_box x1 y1 x2 y2
+set rail_bottom [expr {$y2 - 0.465}]
+set rail_top [expr {$y2 + 1.0}]
+rect m1 $x1 $rail_bottom [expr {[column VDD] + 0.3}] $rail_top
+foreach level [list [expr {$rail_bottom + 0.4}] [expr {$rail_top - 0.4}]] {
+    via1 [column VDD] $level
+    rect m2 [expr {[column VDD] - 0.2}] [expr {$level - 0.2}] [expr {[column VDD] + 0.2}] [expr {$level + 0.2}]
+    via2 [column VDD] $level
+    lappend taps(VDD) $level
+}
+
+# BUS AND PORTS
+# Each port runs down its column to the cell's bottom edge, where it is labelled.
+foreach net $bus_order {
+    set x [column $net]
+    set low [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.2}]
+    if {$net in $ports} { set low $edge }
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    if {$net in $ports} {
+        box [um [expr {$x - 0.2}]]um [um $low]um [um [expr {$x + 0.2}]]um [um [expr {$low + 0.4}]]um
+        label $net s m3
+    }
+}
+
+# WRITE
+cellname delete (UNNAMED)
+select top cell
+writeall force
+gds write dt_core.gds
+quit -noprompt
