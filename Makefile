@@ -14,7 +14,7 @@ STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spi
 COSIM := build/cosim/dt_trim_cosim.vvp
 LAYOUT := build/layout/dt_core.gds
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners mc layout core layout-png clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png clean
 
 all: build
 
@@ -102,6 +102,13 @@ corners: build
 	@for corner in $(CORNERS); do \
 	  signoff sim $(MAIN) channel --corner $$corner --out build/signoff/channel_$$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the crossed corners, then the channel at the two with the least
+# margin; design runs, recorded in doc/corners.rst.
+CROSSED := ff_hot_low,ss_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_rc_low,ff_cold_rc_high
+crossed: build
+	signoff sim benches/crossed.toml startup bias_temp loop sa vga_ac vga_dc --corner $(CROSSED) --out build/crossed
+	signoff sim benches/crossed.toml channel --corner fs_hot,ss_hot_rc_low --out build/crossed_channel
 
 # Every bench runs before the tables are printed, so that a failed row still shows its seeds.
 mc: build
