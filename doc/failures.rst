@@ -183,3 +183,17 @@ Extracted gain 8% above the schematic's
   fingers against the 8 of tail, which lowers every tail by about 17%. vga_dc now gives G(0) 0.296 to
   0.360 and G(15) 2.15 to 2.35 over the four corners, the largest step 1.288, and the tail is 87 uA
   at tt (bias_temp).
+
+OTA offset over its budget
+--------------------------
+
+- Seen: the offset bench gave sigma(V_os) 0.441 mV over seeds 1 to 20 at tt, against 0.4 mV.
+- Cause: the 120/2 input pair alone carried 0.31 mV. The folding PMOS sources sat within 11 to 20 mV
+  of their saturation edge, because dt_integ was sized for 10 uA into ibias_ota and dt_bias gives
+  6.6 uA, so every degeneration drop was two thirds of plan. Their low output resistance let the
+  PMOS cascodes' mismatch reach the input.
+- Fix: the input pair at 240/2, every PMOS mirror unit at 48/6 on the same 24 kOhm, RPCB 100 kOhm so
+  the fold nodes sit 0.33 V under VDD, the NMOS sinks at 5.6/8 on 86 kOhm. The larger pair loads the
+  output, so the nulling resistor went to 18 kOhm and C_c to 2.25 pF (pm_dm fell to 46.5 deg at
+  ff_cold on the old compensation). sigma(V_os) is now 0.215 mV (offset, 20 seeds) and the phase
+  margins 68.3 to 79.6 deg over the four corners (loop), all on the schematic.
