@@ -214,12 +214,50 @@ commit aa9dd1c with dt_core's own wire estimates already taken out.
 
 Both meet every channel row, so the trim absorbs the VGA's misses at these corners.
 
+Reruns after the mends
+~~~~~~~~~~~~~~~~~~~~~~
+
+The misses above were rerun once dt_core was drawn, its pairs simulated as drawn fingers and its boost
+diode grown to 12 fingers (commit 82fca82, dt_core extracted, the other blocks schematic):
+
+- sa at fs_cold and fs_hot: 1.78 and 1.70 mV. The 19.98 mV was the bench's own fault (its search
+  clock reached only half the supply, below the kit buffer's trip point at fs), see the failure
+  notes. Every crossed corner now meets the three comparator rows.
+- vga_dc at sf_hot, fs_hot and ff_hot_low: G(0) 0.379, 0.303 and 0.339, G(15) 2.347, 2.327 and 2.355,
+  largest adjacent ratio 1.280, 1.351 and 1.317 (the first step, G(1)/G(0)).
+- bias_temp at the eight crossings: vcmi 1.066 to 1.253 V, tail current 79 to 101 uA.
+
 What failed
 ~~~~~~~~~~~
 
-- vcmi leaves 1.1 to 1.2 V at four crossings (1.067 to 1.253 V). Its IR part is the beta
-  multiplier's current through a resistor, which runs in moderate inversion and so moves with beta R
-  across the crossed passives. Listed in ``signoff/pending`` with its figures.
-- G(0) reaches 0.406 at sf_hot and the first gain step 1.338 at fs_hot and 1.303 at ff_hot_low.
+- vcmi leaves 1.1 to 1.2 V at four crossings (1.066 V at sf_cold and ff_cold_rc_high, 1.237 V at
+  fs_hot and 1.253 V at ss_hot_rc_low). Its IR part is the beta multiplier's current through a
+  resistor, which runs in moderate inversion and so moves with beta R across the crossed passives.
   Listed in ``signoff/pending``.
-- The comparator threshold search of the sa bench ends at its +-20 mV edge at fs_cold and fs_hot.
+- The first gain step reaches 1.351 at fs_hot and 1.317 at ff_hot_low, against the own row's 1.30.
+  Fast NMOS put the boost and the pairs deepest in weak inversion at the lowest codes. Listed in
+  ``signoff/pending``. The channel at fs_hot trimmed to 0.352 V with the earlier sizes (above).
+- G(0) at sf_hot (0.406) and the comparator at the fs corners were mended, as above.
+
+CI time
+-------
+
+Every landing records what its CI run cost, against the aim of 30 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall
+     - CPU
+     - longest benches, share of the CPU time
+   * - ``.ci/run`` on a clean clone of commit f7d2e2e, empty HOME, 8 cores
+     - 20 min 20 s
+     - 135 min (133.6 user, 1.2 system)
+     - vga_dc 27%, channel 26%, drift 19%, offset (20 seeds) 14%, nosig (20 seeds) 7%
+
+The shares are taken from the file times of each run folder, so they are approximate. dt_core's
+extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
+a corner against 243 to 263 s), and vga_dc about four times (11 min a corner at tt), because every
+finger and dummy of the flat extraction is its own instance. Each vga_dc point also needs ngspice's
+gmin stepping; that was measured and is not the cost (a run without it took the same time).

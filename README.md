@@ -23,47 +23,63 @@ that a symbol ends near 0.4 V.
 ```
 
 The gain law is the one of the wired-CDMA VGA letter ("Wired CDMA Interface with Adaptivity for
-Interconnect Capacitances", Section 3.2): a sink current I1 = (code + 4.5) I_unit is boosted by
+Interconnect Capacitances", Section 3.2): a sink current I1 = (code + 6) I_unit is boosted by
 R_CS I1 in the gate drive of the tails, so that the tail grows faster than linearly and the gain
 nearly linearly with the code. Unlike the letter, the boost stage is NMOS of the bias reference's
 type, and every NMOS that must track is drawn as one finger size, so the gain follows
-R_L R_CS / R_b^2 over process and temperature.
+R_L R_CS / R_b^2 over process and temperature. R_L, R_CS and R_b are strings of one 1.41/6.9 um
+high-resistance poly segment.
+
+dt_core (bias, sink and VGA) is drawn: `layout/dt_core.tcl` places the kit's device generators in
+Magic, with one common-centroid array for the reference and the sink, one interdigitated row for the
+boost diode and the tails, the VGA pairs centred between dummies and one interleaved resistor array.
+The picture below is drawn by `make layout-png` (Magic under Xvfb, from `layout/plot.tcl`), a
+generated file committed with its generator; no GDS is committed.
+
+![dt_core layout](doc/dt_core_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, from the whole
-`signoff run signoff/dawn_trim.toml` that `make test` runs, at the corners tt (1.8 V, 27 C), ss_hot
-(1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Nothing is extracted from a
-layout yet, and the model does not exist yet.
+The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
+`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit f7d2e2e, at the
+corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C).
+In every bench dt_core is its extracted layout (capacitance only); dt_mixer, dt_integ and dt_sa are
+schematics with estimated wire loads between the blocks. The model does not exist yet.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| VGA gain at code 0 | at most 0.40 | 0.363 | ff_cold | schematic, vga_dc |
-| VGA gain at code 15 | at least 1.9 | 2.077 | ss_hot | schematic, vga_dc |
-| least gain step | at least 0 | 0.097 | ss_cold | schematic, vga_dc |
-| linearity G, least and largest | 0.5 to 1.5 | 1.131, 1.211 | ss_hot, ss_cold | schematic, vga_dc |
-| VGA bandwidth at code 15 | at least 20 MHz | 105.8 MHz | ss_hot | schematic, vga_ac |
-| smaller signed symbol, 25 mV step | at least 0.3 V | 0.384 V at tt, 0.354 V over all corners | tt, ff_cold | schematic, channel |
-| wrong decisions on the signed symbols | 0 | 0 | every corner | schematic, channel |
-| partner code | within 0.15 V | 0.048 V | tt | schematic, channel |
-| no signal, no mismatch drawn | within 0.1 V | 0.000005 V | tt | schematic, channel |
-| channel power at code 15 | at most 0.8 mW | 0.468 mW | tt | schematic, power |
-| gain drift at the trimmed code, -20 and 85 C | within 8% | -3.1%, +2.0% | ff_cold, ss_hot | schematic, drift |
-| channel output drift at the trimmed code, printed beside it | none | -1.1%, -5.0% | ff_cold (ss_hot: -0.2%, -1.1%) | schematic, drift |
-| integrator phase margin, DM and CM | at least 45 deg | 71.9, 74.9 deg | ff_cold, ss_cold | schematic, loop |
-| bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | schematic, startup |
-| trim on the model, model agreement, mismatch | | not built yet | | pending |
+| VGA gain at code 0 | at most 0.40 | 0.359 | ss_hot | extracted dt_core, vga_dc |
+| VGA gain at code 15 | at least 1.9 | 2.209 | ss_cold | extracted dt_core, vga_dc |
+| least gain step | at least 0 | 0.087 | ss_cold | extracted dt_core, vga_dc |
+| linearity G, least and largest | 0.5 to 1.5 | 1.006, 1.169 | ss_hot, ff_cold | extracted dt_core, vga_dc |
+| VGA bandwidth at code 15 | at least 20 MHz | 63.0 MHz | ss_hot | extracted dt_core, vga_ac |
+| gain at code 15 of dt_core alone | at least 1.9 | 2.208 | ss_cold | extracted dt_core, core |
+| smaller signed symbol, 25 mV step | at least 0.3 V | 0.368 V at tt, 0.329 V over all corners | tt, ff_cold | extracted dt_core, channel |
+| wrong decisions on the signed symbols | 0 | 0 | every corner | extracted dt_core, channel |
+| partner code | within 0.15 V | 0.046 V | tt | extracted dt_core, channel |
+| no signal, no mismatch drawn | within 0.1 V | 0.000018 V | tt | extracted dt_core, channel |
+| no signal at code 15, 20 mismatch seeds | within 0.1 V (own row) | 0.030 V | tt, seed 15 | extracted dt_core, nosig |
+| channel power at code 15 | at most 0.8 mW | 0.348 mW | tt | extracted dt_core, power |
+| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.8%, +6.3% | ff_cold, ss_hot | extracted dt_core, drift |
+| channel output drift at the trimmed code, printed beside it | none | -3.8%, -2.0% at ff_cold; -3.1%, +2.9% at ss_hot | | extracted dt_core, drift |
+| integrator phase margin, DM and CM | at least 45 deg | 68.3, 77.0 deg | ff_cold | schematic, loop |
+| bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted dt_core, startup |
+| OTA offset, sigma over 20 seeds | at most 0.4 mV (own row) | 0.215 mV | tt | extracted dt_core, offset |
+| comparator offsets, sigma over 20 seeds | at most 3 mV (own rows) | 1.46 to 1.74 mV | tt | schematic, sa_offset |
+| trim on the model, model agreement, mismatch on the model | | not built yet | | pending |
 | logic bench, reset test, flow | | not built yet | | pending |
 
-The stretch rows are printed by every run: linearity within 0.8 to 1.2 is missed at ss_cold and
-ff_cold (1.211 and 1.203), and the bandwidth stretch of 30 MHz is met. The channel's codes after
-the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at
-ff_cold, each ending with trim_ok high. The channel deck took 243 to 263 s of analysis time on one
-thread at each corner, against a plan of 8 minutes.
+The stretch rows are printed by every run: linearity within 0.8 to 1.2 and the bandwidth stretch of
+30 MHz are met. The channel's codes after the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at
+ss_hot and ss_cold and 4 2 1 1 1 at ff_cold, each ending with trim_ok high. dt_core alone
+(`signoff/dt_core.toml`) passes DRC with no violation, LVS (88 devices and 14 ports match) and
+extraction, and its layout fault is caught, so it ends SIGNOFF PASS.
 
-The project's own rows (comparator hold, decision time and threshold, adjacent gain ratio, OTA gain,
-trim window on transistors, vcmi range, tail current, sensor step) are in `signoff/dawn_trim.toml`
-and met in the same run. What is not met or not built stands in `signoff/pending`, which CI prints.
+The project's own rows (comparator hold, decision time and threshold, adjacent gain ratio at most 1.30,
+OTA gain, trim window on transistors, vcmi range, tail current, sensor step, and the mismatch rows)
+are in `signoff/dawn_trim.toml` and met in the same run. What is not met or not built stands in
+`signoff/pending`, which CI prints. That includes two misses at crossed corners outside CI, recorded
+in `doc/corners.rst`: vcmi at four crossings and the first gain step at fs_hot and ff_hot_low.
 
 ## Running it
 
@@ -76,13 +92,17 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 
 | target | what it does |
 |---|---|
-| `make netlists` | xschem netlists of the leaf cells in `build/netlist/` |
-| `make test` | netlists, stimulus and co-simulation model, the Tcl known-answer tests, the Icarus run of dt_trim, a Yosys latch check, then `signoff run` on every configuration in `signoff/` and the pending list |
+| `make netlists` | xschem netlists of the leaf cells in `build/netlist/`, and dt_core's with its leaves |
+| `make layout` | dt_core drawn by Magic into `build/layout/dt_core.gds` |
+| `make test` | netlists, layout, stimulus and co-simulation model, the Tcl known-answer tests, the Icarus run of dt_trim, a Yosys latch check, then `signoff run` on every configuration in `signoff/` and the pending list |
 | `make typ` | `signoff sim` of the channel bench at tt |
 | `make corners` | the channel bench at each corner, one after the other |
+| `make core` | dt_core drawn, `signoff run signoff/dt_core.toml` (DRC, LVS, extraction, its gain row and the layout fault), then vga_dc and vga_ac on the extraction |
+| `make mc` | the three mismatch benches over seeds 1 to 20 at tt, then each seed's figures with their rms and worst |
+| `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
+| `make layout-png` | the layout picture `doc/dt_core_layout.png`, from Magic under Xvfb (Debian's xvfb) |
 
-`make core`, `make trim`, `make mc`, `make model` and `make datasheet` do not exist yet; they stand in
-`signoff/pending`.
+`make trim`, `make model` and `make datasheet` do not exist yet; they stand in `signoff/pending`.
 
 ## Ports
 
@@ -102,14 +122,29 @@ dt_ana, the channel (`spice/dt_ana.spice`):
 | cmp_a, cmp_b | output | CMOS | SR latch outputs, high when (outp - outn) > (ref_p - ref_n) |
 | vcmo | output | about 0.9 V | integrator output common mode, for the references |
 
+dt_core, the drawn macro (`spice/dt_core.spice`, `layout/dt_core.tcl`), has its ports labelled on
+metal 3 at the bottom edge:
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | the channel supply; VSS is the one substrate ground |
+| inp, inn | input | VGA inputs, reset to vcmi while rst is high |
+| outp, outn | output | VGA outputs, into the mixer |
+| rst | input | VGA input reset |
+| code3 to code0 | input | VGA gain code |
+| vcmi | output | VGA input common mode, 1.1 to 1.2 V |
+| ibias_ota | output | current sink for dt_integ's bias input, about 7 uA at tt |
+| vcmo | output | integrator output common mode, about 0.9 V |
+
 dt_trim (`rtl/dt_trim.sv`) is described with its symbol table in `doc/dt_trim.rst`.
 
 ## Sign-off
 
 `signoff` is a tool this project needs: it judges what the project builds against the
 specification's rows and is installed on the machine, not part of the project. `signoff run
-signoff/dawn_trim.toml` runs every bench at every corner, and its last line is the verdict. Only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+signoff/dawn_trim.toml` runs every bench at every corner, and `signoff run signoff/dt_core.toml`
+checks the drawn dt_core; the last line of each is its verdict. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -118,8 +153,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | design/ | xschem leaf cells, with the reason for each size beside the device |
 | spice/ | dt_core and dt_ana, hand-written above the leaves |
 | rtl/, tb/ | dt_trim, its d_cosim wrapper and its Icarus testbench |
-| benches/ | ngspice decks and the drift command bench |
+| layout/ | Magic Tcl of dt_core and its picture's script |
+| benches/ | ngspice decks, the drift command bench and the crossed-corner configuration |
 | scripts/ | code generator, stimulus writer and measurement procedures in Tcl |
-| tests/ | known-answer tests of the Tcl procedures |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, dt_trim notes |
+| tests/ | known-answer tests of the Tcl procedures, and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design review table, design failures, corner runs, dt_trim notes, layout picture |
