@@ -1,14 +1,19 @@
 namespace eval dt {}
 
 # READING
-# wrdata writes one block per analysis, each starting with a header line of vector names.
-proc dt::read_blocks {path} {
+proc dt::read_text {path {what file}} {
     if {![file readable $path]} {
-        error "no data file $path"
+        error "no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# wrdata writes one block per analysis, each starting with a header line of vector names.
+proc dt::read_blocks {path} {
+    set text [dt::read_text $path "data file"]
     set blocks {}
     set block {}
     set lineNumber 0

@@ -23,16 +23,6 @@ proc dt::sample_runs {folder bench {corner tt}} {
     return $ordered
 }
 
-proc dt::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The seed that signoff wrote into the run's deck.
 proc dt::run_seed {run} {
     set deck [dt::read_text [file join $run run.sp]]
