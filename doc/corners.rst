@@ -226,6 +226,10 @@ diode grown to 12 fingers (commit 82fca82, dt_core extracted, the other blocks s
 - vga_dc at sf_hot, fs_hot and ff_hot_low: G(0) 0.379, 0.303 and 0.339, G(15) 2.347, 2.327 and 2.355,
   largest adjacent ratio 1.280, 1.351 and 1.317 (the first step, G(1)/G(0)).
 - bias_temp at the eight crossings: vcmi 1.066 to 1.253 V, tail current 79 to 101 uA.
+- channel at fs_hot and ff_hot_low, the two crossings where the first gain step misses (commit
+  ebeb966, dt_core extracted): codes 4 2 3 3 3 at both, trim_ok high, symbols 0.347 and -0.346 V at
+  fs_hot and 0.361 and -0.360 V at ff_hot_low, wrong code 0.043 and 0.045 V, no signal under
+  0.00002 V. Every channel row is met there.
 
 What failed
 ~~~~~~~~~~~
@@ -236,7 +240,7 @@ What failed
   Listed in ``signoff/pending``.
 - The first gain step reaches 1.351 at fs_hot and 1.317 at ff_hot_low, against the own row's 1.30.
   Fast NMOS put the boost and the pairs deepest in weak inversion at the lowest codes. Listed in
-  ``signoff/pending``. The channel at fs_hot trimmed to 0.352 V with the earlier sizes (above).
+  ``signoff/pending``. The channel still trims to 0.347 V at fs_hot and 0.361 V at ff_hot_low.
 - G(0) at sf_hot (0.406) and the comparator at the fs corners were mended, as above.
 
 CI time
