@@ -24,8 +24,8 @@ First gain step too coarse with a base of three units
   grows nearly as the tail current, not as its square root. The gain then follows about
   (code + base)^1.2, and the first step of that law with a base of 3 exceeds 1.35.
 - Fix: a base of four units. The first step is now 1.40 and every other step is below 1.33
-  (vga_dc ratio_max). The first step still misses the 1.35 budget and stays below the 1.67 that
-  the window check needs; it is listed as open in the design review table.
+  (vga_dc ratio_max). The first step still missed the 1.35 budget; the base later went to 6 units
+  (see "First gain step above 1.30").
 
 Tail current over budget at the top code
 ----------------------------------------
