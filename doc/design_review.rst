@@ -3,11 +3,10 @@ Design review findings
 
 The plan was reviewed before design by reviewers with no part in it, who worked concrete cases
 through it. A second reading of the plan and the specification added SR1. After the first cut, the
-new parts of the plan (mismatch, layout, model, logic flow, datasheet) were reviewed the same way, which
-gave DR11 to DR20. Each finding is listed
-with its failing case, its severity, the fix and the test or run that covers it. Runs named here
-are benches of ``signoff/dawn_trim.toml`` unless stated otherwise. A part that is not built yet
-is said to be so, and its rows stand in ``signoff/pending``.
+new parts of the plan (mismatch, layout, model, logic flow, datasheet) were reviewed the same way,
+which gave DR11 to DR20. Each finding is listed with its failing case, its severity, the fix and the
+test or run that covers it. Runs named here are benches of ``signoff/dawn_trim.toml`` unless stated
+otherwise. A part that is not built yet is said to be so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
