@@ -48,8 +48,8 @@ xrn1 mixn rn1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn2 rn1 rn2 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn3 rn2 rn3 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn4 rn3 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
-xpb ibias_ota ibias_ota sb vdd sky130_fd_pr__pfet_01v8 L=3 W=24 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrb sb vdd 0 sky130_fd_pr__res_high_po W=1.41 L=102.2 m=2
+xpb ibias_ota ibias_ota sb vdd sky130_fd_pr__pfet_01v8 L=6 W=48 nf=2 m=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xrb sb vdd 0 sky130_fd_pr__res_high_po W=1.41 L=102.98 m=2
 .ends
 xload vdd outp outn mixp mixn mid ibias_ota pn pnb core_load
 
