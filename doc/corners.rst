@@ -259,6 +259,10 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 20 min 20 s
      - 135 min (133.6 user, 1.2 system)
      - vga_dc 27%, channel 26%, drift 19%, offset (20 seeds) 14%, nosig (20 seeds) 7%
+   * - ``.ci/run`` on a clean clone of commit eb6ecf4, empty HOME, 8 cores (the same figures)
+     - 17 min 9 s
+     - 130 min (128.5 user, 1.1 system)
+     - not taken again
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis

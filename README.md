@@ -41,7 +41,7 @@ generated file committed with its generator; no GDS is committed.
 ## Results
 
 The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
-`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit f7d2e2e, at the
+`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit eb6ecf4, at the
 corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C).
 In every bench dt_core is its extracted layout (capacitance only); dt_mixer, dt_integ and dt_sa are
 schematics with estimated wire loads between the blocks. The model does not exist yet.
