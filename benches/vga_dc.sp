@@ -13,7 +13,10 @@ vga_dc: VGA gain and linearity at 16 codes, loaded as in the channel
 .param vdd=1.8 c0=0 c1=0 c2=0 c3=0
 
 * FORCE
-vd sweep 0 0
+* The transfer is taken on a slow ramp, because a DC sweep of the extracted core steps gmin at every
+* point under the simulator's HSPICE compatibility mode. At tt, codes 8 and 15, the ramp's table lay
+* within 0.25 mV of output of the DC sweep's, and its gain at zero within 3 ppm.
+vd sweep 0 dc 0 pwl(0 -0.15 6u 0.15)
 .include vga_fixture.spice
 
 * R_ON PROBE
@@ -43,8 +46,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam c2 = $&b2
   alterparam c3 = $&b3
   reset
-  dc vd -0.15 0.15 0.005
+  tran 100n 6u 0 10n
+  linearize v(vgap) v(vgan) v(sweep)
   let vout = v(vgap) - v(vgan)
+  let vin = v(sweep)
+  setscale vin
   wrdata vga_dc.dat vout
   set appendwrite
 end
