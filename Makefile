@@ -7,6 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/dawn_trim.toml
 CORNERS := tt ss_hot ss_cold ff_cold
+CORNER_LIST := tt,ss_hot,ss_cold,ff_cold
 
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
@@ -14,7 +15,7 @@ STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spi
 COSIM := build/cosim/dt_trim_cosim.vvp
 LAYOUT := build/layout/dt_core.gds
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends flow logic-cases clean
 
 all: build
 
@@ -84,6 +85,15 @@ logic-sim:
 logic-synth:
 	yosys -q -p 'read_slang rtl/dt_trim.sv; synth -top dt_trim; check -assert; select -assert-none t:$$_DLATCH*'
 
+# Parameter sets of the logic bench, committed in tests/cases/logic
+logic-cases:
+	tclsh scripts/logic_cases.tcl tests/cases/logic
+
+# Stock OpenROAD flow of dt_trim in build/flow: routing and DRC violations, and slack at the slow and
+# fast corners with the derate.
+flow:
+	tclsh flow/dt_trim/run.tcl
+
 # Every configuration is run whole; signoff/pending lists what is not met yet.
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
@@ -110,17 +120,46 @@ crossed: build
 	signoff sim benches/crossed.toml startup bias_temp loop sa vga_ac vga_dc --corner $(CROSSED) --out build/crossed
 	signoff sim benches/crossed.toml channel --corner fs_hot,ss_hot_rc_low --out build/crossed_channel
 
-# Every bench runs before the tables are printed, so that a failed row still shows its seeds.
+# Every bench runs before the tables are printed, so that a failed row still shows its seeds. The model's
+# no-signal output of each seed is printed beside the transistor row's.
+MC_FIGURES := nosig_v held_v a_gain vos_mv residue_v model_nosig_v offset_a_0p3_mv offset_a_0p4_mv \
+  offset_a_0p5_mv offset_a_plus_0p2_mv offset_a_minus_0p2_mv offset_b_0p3_mv offset_b_0p4_mv \
+  offset_b_0p5_mv offset_b_plus_0p2_mv offset_b_minus_0p2_mv
 mc: build
-	@status=0; for bench in sa_offset offset nosig; do \
+	@status=0; for bench in mc nosig; do \
 	  signoff sim $(MAIN) $$bench --corner tt --samples 20 --out build/mc/$$bench || status=1; \
 	done; \
-	tclsh scripts/mc_figures.tcl build/mc/sa_offset 20 offset_a_0p3_mv offset_a_0p4_mv offset_a_0p5_mv \
-	  offset_a_plus_0p2_mv offset_a_minus_0p2_mv offset_b_0p3_mv offset_b_0p4_mv offset_b_0p5_mv \
-	  offset_b_plus_0p2_mv offset_b_minus_0p2_mv || status=1; \
-	tclsh scripts/mc_figures.tcl build/mc/offset 20 nosig_v held_v a_gain vos_mv residue_v || status=1; \
+	tclsh scripts/mc_figures.tcl build/mc/mc 20 $(MC_FIGURES) || status=1; \
 	tclsh scripts/mc_figures.tcl build/mc/nosig 20 nosig_v nosig_abs_v || status=1; \
 	exit $$status
+
+# MODEL
+# The trim bench at every corner writes build/model/spec/trim/CORNER/model.params.
+MODEL_PARAMS := $(patsubst %,build/model/spec/trim/%/model.params,$(CORNERS))
+
+model: build
+	signoff sim $(MAIN) trim --corner $(CORNER_LIST) --out build/model
+	tclsh scripts/model_table.tcl $(MODEL_PARAMS)
+
+build/model/spec/trim/tt/model.params: | build
+	signoff sim $(MAIN) trim --corner tt --out build/model_tt
+	mkdir -p $(dir $@)
+	cp build/model_tt/spec/trim/tt/model.params $@
+
+# make trim STEP=25m: the code and the settled output of the model at tt.
+trim: build/model/spec/trim/tt/model.params
+	tclsh scripts/trim_step.tcl "$(STEP)" $<
+
+# The trim over 10 to 40 mV in 0.1 mV steps at every corner with each seed's comparator offsets; needs
+# make model and make mc. Recorded in doc/model.rst.
+trim-seeds:
+	tclsh scripts/trim_seeds.tcl build/model build/mc/mc 20
+
+# Model against transistors at both ends of the step range, at the slow and the fast corner.
+agree-ends: build
+	@status=0; for step in 10 40; do \
+	  AGREE_STEP_MV=$$step signoff sim $(MAIN) agree --corner ss_hot,ff_cold --out build/agree_$$step || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

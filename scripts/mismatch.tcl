@@ -23,18 +23,25 @@ proc dt::sample_runs {folder bench {corner tt}} {
     return $ordered
 }
 
-# The seed that signoff wrote into the run's deck.
+# The seed that signoff wrote into the run's deck, or into a command bench's header.
 proc dt::run_seed {run} {
-    set deck [dt::read_text [file join $run run.sp]]
+    set path [file join $run run.sp]
+    if {![file exists $path]} {
+        set path [file join $run header.spice]
+    }
+    set deck [dt::read_text $path]
     if {![regexp -line {^\.option\s+seed\s*=\s*([0-9]+)} $deck -> seed]} {
-        error "no seed in [file join $run run.sp]"
+        error "no seed in $path"
     }
     return $seed
 }
 
-# Figures of one run, read from its log in the order asked.
+# Figures of one run, read from its log (a command bench's own log) in the order asked.
 proc dt::run_figures {run names} {
     set path [file join $run run.log]
+    if {![file exists $path]} {
+        set path [file join $run command.log]
+    }
     set text [dt::read_text $path]
     set values {}
     foreach name $names {

@@ -154,3 +154,50 @@ proc dt::write_channel_stimulus {path plan startNs} {
     }
     close $handle
 }
+
+# A short stretch of the main code's pattern, for the settling of the VGA into the mixer: the channel
+# leaves reset at startNs with the mixer open, and from the given chip on the sensor and the mixer follow
+# the pattern together, as they do for the matched code, after which the mixer opens again.
+proc dt::write_pattern_stimulus {path startNs firstChip pattern} {
+    variable chipNs
+    if {$startNs < 4 * $chipNs || fmod($startNs, $chipNs) != 0} {
+        error "power-up of $startNs ns is not a whole number of chips of at least four"
+    }
+    if {![string is integer -strict $firstChip] || $firstChip < 0
+            || $firstChip + [llength $pattern] > 128 || ![llength $pattern]} {
+        error "pattern of [llength $pattern] chips from chip '$firstChip' does not fit a frame"
+    }
+    set pn {{0 0}}
+    set pnb {{0 0}}
+    set driveP {{0 0}}
+    set driveN {{0 1}}
+    set chip $firstChip
+    foreach bit $pattern {
+        if {$bit ni {0 1}} {
+            error "pattern chip '$bit' is not 0 or 1"
+        }
+        set time [expr {$startNs + $chip * $chipNs}]
+        lappend pn [list $time $bit]
+        lappend pnb [list $time [expr {1 - $bit}]]
+        lappend driveP [list $time $bit]
+        lappend driveN [list $time [expr {1 - $bit}]]
+        incr chip
+    }
+    set end [expr {$startNs + $chip * $chipNs}]
+    lappend pn [list $end 0]
+    lappend pnb [list $end 0]
+    array set levels [list pn $pn pnb $pnb rst [list {0 1} [list $startNs 0]] clk_cmp {{0 0}} \
+        sym_end {{0 0}} drive_p $driveP drive_n $driveN ref_a {{0 0.2}} ref_b {{0 -0.2}}]
+    set handle [open $path w]
+    puts $handle "* Pattern stimulus, written by scripts/stimulus.tcl; do not edit"
+    foreach name {pn pnb rst clk_cmp sym_end} {
+        puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdd}}]"
+    }
+    foreach name {drive_p drive_n} {
+        puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdrv}}]"
+    }
+    foreach name {ref_a ref_b} {
+        puts $handle "v${name} ${name}_d 0 [dt::pwl $levels($name) 1]"
+    }
+    close $handle
+}

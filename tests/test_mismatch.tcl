@@ -55,7 +55,13 @@ expect_error mismatch.missing_figure {dt::seed_table [sample_folder mc_short {"v
 expect_error mismatch.garbled_figure {dt::seed_table [sample_folder mc_garbled {"vos_mv = 1\n" "vos_mv = 0.3x\n"}] 2 vos_mv} "*not a number*"
 expect_error mismatch.no_seed {dt::seed_table [sample_folder mc_noseed {"vos_mv = 1\n"} {"* run\n"}] 1 vos_mv} "*no seed*"
 file delete [file join $demo spec mc_demo tt_sample_4 run.log]
-expect_error mismatch.missing_log {dt::seed_table $demo 10 vos_mv} "*no file*tt_sample_4*run.log*"
+expect_error mismatch.missing_log {dt::seed_table $demo 10 vos_mv} "*no file*tt_sample_4*command.log*"
+
+# A command bench leaves header.spice and command.log in place of run.sp and run.log.
+set commandRun [file dirname [write_file mc_command/spec/mc_command/tt_sample_1/header.spice "* header\n.option seed=7 \n"]]
+write_file mc_command/spec/mc_command/tt_sample_1/command.log "vos_mv = -0.25\nnosig_abs_v = 0.03\n"
+expect mismatch.command_seed {dt::run_seed $commandRun} 7
+expect mismatch.command_figures {dt::run_figures $commandRun {nosig_abs_v vos_mv}} {0.03 -0.25}
 expect mismatch.script_fails {
     set status [catch {exec [info nameofexecutable] [file join $scripts mc_figures.tcl] $demo 10 vos_mv} message]
     list $status [string match "*mc_figures:*no file*" $message]

@@ -53,3 +53,28 @@ expect stimulus.nosig_file_drivers {
     close $handle
     regexp -all -inline -line {^vdrive_\S+ .*$} $text
 } {{vdrive_p_s drive_p_s 0 pwl(0 0)} {vdrive_n_s drive_n_s 0 pwl(0 {vdrv})}}
+
+# PATTERN STIMULUS
+expect stimulus.pattern_pn {
+    set path [write_file pattern.spice ""]
+    dt::write_pattern_stimulus $path 1000 2 {1 1 0 0}
+    regexp -line {^vpn_s pn_s 0 (.*)$} [dt::read_text $path] -> source
+    set source
+} "pwl(0 0 1400.000n 0 1401.000n {vdd} 1800.000n {vdd} 1801.000n 0)"
+expect stimulus.pattern_pnb_opens {
+    set path [write_file pattern.spice ""]
+    dt::write_pattern_stimulus $path 1000 2 {1 1 0 0}
+    regexp -line {^vpnb_s pnb_s 0 (.*)$} [dt::read_text $path] -> source
+    set source
+} "pwl(0 0 1800.000n 0 1801.000n {vdd} 2200.000n {vdd} 2201.000n 0)"
+expect stimulus.pattern_sensor_follows {
+    set path [write_file pattern.spice ""]
+    dt::write_pattern_stimulus $path 1000 2 {1 1 0 0}
+    set text [dt::read_text $path]
+    regexp -line {^vdrive_p_s drive_p_s 0 (.*)$} $text -> driveP
+    regexp -line {^vrst_s rst_s 0 pwl\(0 \{vdd\} ([0-9.]+)n} $text -> release
+    list $driveP $release
+} {{pwl(0 0 1400.000n 0 1401.000n {vdrv} 1800.000n {vdrv} 1801.000n 0)} 1000.000}
+expect_error stimulus.pattern_out_of_frame {dt::write_pattern_stimulus [write_file pattern.spice ""] 1000 126 {1 1 0 0}} "*does not fit*"
+expect_error stimulus.pattern_short_power_up {dt::write_pattern_stimulus [write_file pattern.spice ""] 600 2 {1 0}} "*at least four*"
+expect_error stimulus.pattern_garbled {dt::write_pattern_stimulus [write_file pattern.spice ""] 1000 2 {1 x}} "*not 0 or 1*"

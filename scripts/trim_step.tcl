@@ -1,0 +1,41 @@
+source [file join [file dirname [info script]] model.tcl]
+
+# make trim STEP=25m: the model with dt_trim at one step, on the parameters of a trim bench run.
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/trim_step.tcl STEP PARAMETER_FILE"
+    exit 2
+}
+lassign $argv step params
+if {[catch {dt::parse_step $step} microvolts]} {
+    puts stderr "trim: $microvolts (STEP=25m, from 10m to 40m)"
+    exit 1
+}
+if {[catch {dt::read_model_params $params} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+set root [file normalize [file join [file dirname [info script]] ..]]
+set folder [file join $root build trim_step]
+file mkdir $folder
+set image [file join $folder dt_model_tb.vvp]
+set out [file join $folder trim.dat]
+if {[catch {
+    exec iverilog -g2012 -Wall -s dt_model_tb -o $image [file join $root model dt_ana_model.sv] \
+        [file join $root rtl dt_trim.sv] [file join $root tb dt_model_tb.sv] 2>@1
+    exec vvp -n $image +params=$params +out=$out +from_uv=$microvolts +to_uv=$microvolts 2>@1
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+if {[catch {dt::read_sweep $out} rows] || [llength $rows] != 1} {
+    puts stderr "trim: no result in $out"
+    exit 1
+}
+lassign [lindex $rows 0] stepMv code out symbols ok
+puts "model at tt, parameters from $params"
+puts [format "step = %.3f mV" $stepMv]
+puts "code = $code"
+puts [format "out = %.4f V" $out]
+puts "symbols = $symbols"
+puts "trim_ok = $ok"
+exit [expr {$ok ? 0 : 1}]
