@@ -197,3 +197,45 @@ OTA offset over its budget
   output, so the nulling resistor went to 18 kOhm and C_c to 2.25 pF (pm_dm fell to 46.5 deg at
   ff_cold on the old compensation). sigma(V_os) is now 0.215 mV (offset, 20 seeds) and the phase
   margins 68.3 to 79.6 deg over the four corners (loop), all on the schematic.
+
+VGA transfer sweep stepping gmin at every point
+-----------------------------------------------
+
+- Seen: vga_dc took 11 to 19 minutes a corner under ``signoff run`` on the extracted dt_core, while
+  the same deck run by hand took 98 s. The run's log held 1954 gmin-stepping notes.
+- Cause: sign-off's simulator set-up runs ngspice in its HSPICE compatibility mode, in which each
+  point of a DC sweep of the extraction failed its first Newton solve and stepped gmin. Raising
+  itl1 and itl2 or turning gmin stepping off did not help.
+- Fix: the transfer is taken on a slow transient ramp (50 mV/us, 300 mV in 6 us) and linearised onto
+  the 5 mV grid. At tt the gains and linearity figures match the DC sweep's to the fourth digit, and
+  vga_dc now takes 78 s a corner.
+
+Integrator ramp read as a leak that was not there
+-------------------------------------------------
+
+- Seen: the model's first integrator run read the ramp after 64 and 128 chips and took the ratio as
+  1 + (1 - leak)^64. The ratio was 2.004 at tt, which no leak gives.
+- Cause: the ramp steepens slightly as the output grows, and a start-up delay after reset adds to
+  the early reading. Two readings cannot tell a delay from a leak.
+- Fix: three readings, after n, 2n and 4n chips. The ratio of the two differences gives the leak
+  (signed), and the last reading the start-up delay. Over 32, 64 and 128 chips at tt the leak read
+  -6e-5 per chip; over 16, 32 and 64 chips, which the bench now uses to halve its run, it reads
+  -2e-6 per chip with a delay of 0.08 chips, so the steepening belongs to the second half of the
+  symbol.
+
+eta above one
+-------------
+
+- Seen: eta from one chip of a sensor step, read after the mixer opened, was 1.12 to 1.14 at codes 0,
+  8 and 15 at tt, against an expected 0.98. With eight chips instead it was 1.34 at code 15 at
+  ss_hot.
+- Cause: three parts. When the mixer opens, the charge on its output node (the R_int resistors' own
+  capacitance and the switches) flows into the integrator, adding about 4.7 mV to one chip's 16 mV.
+  The test source of the integrator ramp saw the held VGA's output resistance in series, so g read 7%
+  low. And the stimulus left the mixer open for the chips between reset and the measured ones, so
+  the integrator's inputs floated; at ss_hot its output then stood still for 0.4 us under a 60 mV
+  input and overshot afterwards.
+- Fix: eta from eight chips of the pattern 11001100, which ends low so that the returned charge
+  carries no signal, as after chip 127 of a symbol, with the mixer passing from reset on and the
+  pattern starting on chip 10; g referred to the voltage measured at the integrator's input pins.
+  eta is now 1.002 to 1.006 at ss_hot and about 1.005 at tt.

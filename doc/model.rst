@@ -37,19 +37,29 @@ Parameter     Block run
 ============  ==============================================================================
 T_k           the vga_dc deck as it stands, one ramp a code over +-150 mV
 g, leak,      the offset deck's read path with the VGA held in reset and both comparators with
-d_start,      their references as loads (DR18): a 5 mV test input of either sign read after 32,
-V_os          64 and 128 chips, whose half-difference gives g, the leak and the start-up delay
-              and whose half-sum gives V_os
-swing         the same read path with a 0.1 V test input of either sign, read after 40 chips
-eta(k)        one chip of a sensor step through dt_core, the mixer and dt_integ at codes 0, 8 and
-              15, the third chip after reset, against g and T_k; linear in the code between them
+d_start,      their references as loads (DR18): a 15 mV test source of either sign read after 16,
+V_os          32 and 64 chips. The half-difference gives g, the leak and the start-up delay and
+              the half-sum gives V_os. g is referred to the voltage that reaches the integrator's
+              input pins, because the test source sees the held VGA's output resistance in series
+              (7% of the source at tt)
+swing         the same read path with a 0.1 V test source of either sign, read after 40 chips
+eta(k)        eight chips of the sensor (pattern 11001100, one level change per high chip as in
+              the main code) through dt_core, the mixer and dt_integ at codes 0, 8 and 15, from
+              chip 10 after reset with the mixer passing before it, against g and T_k; linear in
+              the code between them
 e_a, e_b      the sa_offset deck as it stands
 V_res         the offset deck (mc only; with no mismatch drawn it is some microvolts and is
               written as 0)
 ============  ==============================================================================
 
-The leak is signed. At tt the ramp steepens by about 0.6% over the second half of the symbol, which
-reads as a leak of -6e-5 per chip, because the integrator's gain grows with its output.
+The leak is signed, and at tt it reads -2e-6 per chip over the first 64 chips. Read over a whole
+symbol (32, 64 and 128 chips) it was -6e-5 per chip at tt, because the ramp steepens by about 0.8%
+in the second half of the symbol, at 5 mV as at 15 mV of test source. The model does not carry that
+late steepening, which leaves it about 0.4% low on a full symbol; the readings stop at 64 chips to
+halve the run. The eight-chip pattern ends low, so the
+charge that the mixer's output node returns to the integrator when the mixer opens carries no signal,
+as after chip 127 of a symbol. Read after one chip instead, that charge made eta 1.13, and a mixer
+left open before the pattern let the integrator's inputs float (see the design failures).
 
 Benches
 -------

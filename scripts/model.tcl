@@ -30,36 +30,39 @@ proc dt::model_tables {blocks {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     return [dict create grid $grid tables $tables]
 }
 
-# Integration per chip, leak per chip and the start-up delay in chips, from a constant input read after 32,
-# 64 and 128 chips with the offset removed. Per chip v <- v (1 - leak) + gain u, started d chips late, so
-# v(n) = (gain u / leak) (1 - q^(n - d)) with q = 1 - leak, and the later difference over the earlier one
-# is q^32 (1 + q^32). A ramp that steepens as it grows reads as a negative leak.
-proc dt::integrator_rates {input v32 v64 v128} {
-    foreach value [list $input $v32 $v64 $v128] {
+# Integration per chip, leak per chip and the start-up delay in chips, from a constant input read after n,
+# 2n and 4n chips with the offset removed. Per chip v <- v (1 - leak) + gain u, started d chips late, so
+# v(k) = (gain u / leak) (1 - q^(k - d)) with q = 1 - leak, and the later difference over the earlier one
+# is q^n (1 + q^n). A ramp that steepens as it grows reads as a negative leak.
+proc dt::integrator_rates {input n v1 v2 v4} {
+    foreach value [list $input $n $v1 $v2 $v4] {
         if {![string is double -strict $value]} {
             error "integrator reading '$value' is not a number"
         }
     }
-    if {$input == 0 || $v32 / $input <= 0 || $v64 / $input <= 1.5 * $v32 / $input
-            || $v128 / $input <= 1.5 * $v64 / $input} {
-        error "integrator readings $v32, $v64 and $v128 do not follow the input $input"
+    if {![string is integer -strict $n] || $n < 4} {
+        error "integrator readings need a base of at least 4 chips, not '$n'"
     }
-    set early [expr {double($v64) - $v32}]
-    set late [expr {double($v128) - $v64}]
+    if {$input == 0 || $v1 / $input <= 0 || $v2 / $input <= 1.5 * $v1 / $input
+            || $v4 / $input <= 1.5 * $v2 / $input} {
+        error "integrator readings $v1, $v2 and $v4 do not follow the input $input"
+    }
+    set early [expr {double($v2) - $v1}]
+    set late [expr {double($v4) - $v2}]
     set ratio [expr {$late / $early}]
     if {$ratio < 1.9 || $ratio > 2.1} {
-        error "integrator readings give a ratio $ratio of 64 to 32 chips, not a ramp with a leak"
+        error "integrator readings give a ratio $ratio of the later to the earlier half, not a ramp with a leak"
     }
     if {$ratio == 2.0} {
-        set gain [expr {$late / (64.0 * $input)}]
-        return [dict create gain $gain leak 0.0 start [expr {128 - $v128 / ($gain * $input)}]]
+        set gain [expr {$late / (2.0 * $n * $input)}]
+        return [dict create gain $gain leak 0.0 start [expr {4 * $n - $v4 / ($gain * $input)}]]
     }
-    set q32 [expr {(sqrt(1 + 4 * $ratio) - 1) / 2}]
-    set q [expr {pow($q32, 1.0 / 32)}]
+    set qn [expr {(sqrt(1 + 4 * $ratio) - 1) / 2}]
+    set q [expr {pow($qn, 1.0 / $n)}]
     set leak [expr {1 - $q}]
-    set q64 [expr {$q32 * $q32}]
-    set late_share [expr {$q64 * (1 - $q64)}]
-    set delay_factor [expr {$late / ($q64 * ($v128 * (1 - $q64) + $late * $q64))}]
+    set q2n [expr {$qn * $qn}]
+    set late_share [expr {$q2n * (1 - $q2n)}]
+    set delay_factor [expr {$late / ($q2n * ($v4 * (1 - $q2n) + $late * $q2n))}]
     set start [expr {-log($delay_factor) / log($q)}]
     set gain [expr {$leak * $late / ($delay_factor * $late_share * $input)}]
     return [dict create gain $gain leak $leak start $start]

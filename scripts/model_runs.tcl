@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] stimulus.tcl]
 # Block runs that give the channel model its parameters at the bench's corner and seed, and the model's
 # own runs. Every run writes into the bench's folder; nothing is shared between benches.
 namespace eval model {
-    variable integratorInput 5e-3   ;# V, small enough to keep the ramp linear
+    variable integratorInput 15e-3  ;# V, takes the ramp to about 0.35 V in 64 chips, as a trimmed symbol
     variable clipInput 0.1          ;# V, drives the output into its limits within 30 chips
-    variable etaCodes {0 8 15}
+    variable etaCodes {0 15}
     variable references {minus_0p2 plus_0p2 0p3 0p4 0p5}
     variable thresholds {-0.2 0.2 0.3 0.4 0.5}
 }
@@ -42,7 +42,7 @@ proc model::vga_tables {} {
 
 # INTEGRATOR
 # The offset deck's read path, with both comparators and their references as loads, the VGA held in
-# reset: a small test input of either sign for the ramp, read after 32, 64 and 128 chips, whose half-sum
+# reset: a small test input of either sign for the ramp, read after 16, 32 and 64 chips, whose half-sum
 # is the offset, and large ones for the swing, read after 40 chips. With no mismatch drawn the residue
 # is some microvolts (the channel deck's idle row), so it is measured only where a seed is drawn.
 proc model::integrator {} {
@@ -53,20 +53,20 @@ proc model::integrator {} {
     set text [blocks::replace $text {^\.save .*$} ".save v(outp) v(outn) v(intp) v(mixn)"]
     set control ".control\nset num_threads=1\nalter vhold dc = $vdd\n"
     foreach {name input stop reads} [list \
-            rise $integratorInput 26.62u {32 7.41u 64 13.81u 128 26.61u} \
-            fall -$integratorInput 26.62u {32 7.41u 64 13.81u 128 26.61u} \
+            rise $integratorInput 13.82u {16 4.21u 32 7.41u 64 13.81u} \
+            fall -$integratorInput 13.82u {16 4.21u 32 7.41u 64 13.81u} \
             clip_high $clipInput 9.02u {end 9.01u} \
             clip_low -$clipInput 9.02u {end 9.01u}] {
         append control "alter vtest dc = $input\ntran 4n $stop\nlet vout = v(outp) - v(outn)\n"
         append control "let vinput = v(intp) - v(mixn)\nlet ${name}_input = 10\n"
-        append control "meas tran ${name}_input avg vinput from=1.2u to=[expr {$stop eq {26.62u} ? {26.6u} : {9u}}]\n"
+        append control "meas tran ${name}_input avg vinput from=1.2u to=[expr {$stop eq {13.82u} ? {13.8u} : {9u}}]\n"
         foreach {read time} $reads {
             append control "let ${name}_$read = 10\nmeas tran ${name}_$read find vout at=$time\n"
         }
     }
-    append control "print rise_input fall_input rise_32 rise_64 rise_128 fall_32 fall_64 fall_128 clip_high_end clip_low_end\n.endc"
+    append control "print rise_input fall_input rise_16 rise_32 rise_64 fall_16 fall_32 fall_64 clip_high_end clip_low_end\n.endc"
     set output [blocks::run_deck integrator [blocks::with_control $text $control]]
-    foreach name {rise_input fall_input rise_32 rise_64 rise_128 fall_32 fall_64 fall_128 clip_high_end clip_low_end} {
+    foreach name {rise_input fall_input rise_16 rise_32 rise_64 fall_16 fall_32 fall_64 clip_high_end clip_low_end} {
         set $name [model::measured $output $name]
     }
 
@@ -76,32 +76,33 @@ proc model::integrator {} {
     if {$input < 0.5 * $integratorInput || $input > $integratorInput} {
         blocks::fail "integrator input $input V for a test source of $integratorInput V"
     }
-    if {[catch {dt::integrator_rates $input [expr {($rise_32 - $fall_32) / 2}] \
-            [expr {($rise_64 - $fall_64) / 2}] [expr {($rise_128 - $fall_128) / 2}]} rates]} {
+    if {[catch {dt::integrator_rates $input 16 [expr {($rise_16 - $fall_16) / 2}] \
+            [expr {($rise_32 - $fall_32) / 2}] [expr {($rise_64 - $fall_64) / 2}]} rates]} {
         blocks::fail $rates
     }
     set gain [dict get $rates gain]
-    set held [expr {($rise_128 + $fall_128) / 2}]
+    set held [expr {($rise_64 + $fall_64) / 2}]
     if {$clip_high_end <= 0.2 || $clip_low_end >= -0.2} {
         blocks::fail "integrator limits $clip_low_end and $clip_high_end V are not a swing"
     }
     return [dict create gain_per_chip $gain leak_per_chip [dict get $rates leak] \
         start_chips [dict get $rates start] swing_high $clip_high_end swing_low $clip_low_end \
-        vos [expr {$held / (128.0 * $gain)}] residue 0.0 held_v $held series_share \
+        vos [expr {$held / (64.0 * $gain)}] residue 0.0 held_v $held series_share \
         [expr {1 - $input / $integratorInput}]]
 }
 
 # ETA
 # Eight chips of the sensor through dt_core, the mixer and dt_integ, against the table and the ramp. The
-# pattern 11001100 changes level once per high chip, as the main code does on average, and starts on the
-# third chip after reset, after the integrator's start-up. It ends low, so the charge that the mixer's
-# output node returns to the integrator when the mixer opens carries no signal, as after chip 127.
+# pattern 11001100 changes level once per high chip, as the main code does on average. It starts on
+# chip 5, after the integrator's start-up, which the ramp counts, with the mixer passing and the sensor
+# still before it. It ends low, so the charge that the mixer's output node returns to the integrator when
+# the mixer opens carries no signal, as after chip 127.
 proc model::eta {tables gain} {
     variable etaCodes
     set vdd [model::environment SIGNOFF_VDD]
     set vdrv [model::environment SIGNOFF_VDRV]
     set stimulus [file join $blocks::folder pattern_stimulus.spice]
-    if {[catch {dt::write_pattern_stimulus $stimulus 1000 2 {1 1 0 0 1 1 0 0}} message]} {
+    if {[catch {dt::write_pattern_stimulus $stimulus 1000 5 {1 1 0 0 1 1 0 0}} message]} {
         blocks::fail $message
     }
     set text [blocks::bench_body offset.sp]
@@ -117,15 +118,15 @@ proc model::eta {tables gain} {
         }
         foreach {state level} [list on $vdrv off 0] {
             append control [string map [list @S@ $state @C@ $code @L@ $level] {alter vsen dc = @L@
-tran 1n 3.25u
+tran 1n 3.85u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let out_@S@_@C@ = 10
 let in_before_@S@_@C@ = 10
 let in_after_@S@_@C@ = 10
-meas tran out_@S@_@C@ find vout at=3.2u
-meas tran in_before_@S@_@C@ find vin at=1.395u
-meas tran in_after_@S@_@C@ find vin at=1.59u
+meas tran out_@S@_@C@ find vout at=3.8u
+meas tran in_before_@S@_@C@ find vin at=1.995u
+meas tran in_after_@S@_@C@ find vin at=2.19u
 print out_@S@_@C@ in_before_@S@_@C@ in_after_@S@_@C@
 }]
         }

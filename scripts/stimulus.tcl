@@ -156,8 +156,10 @@ proc dt::write_channel_stimulus {path plan startNs} {
 }
 
 # A short stretch of the main code's pattern, for the settling of the VGA into the mixer: the channel
-# leaves reset at startNs with the mixer open, and from the given chip on the sensor and the mixer follow
-# the pattern together, as they do for the matched code, after which the mixer opens again.
+# leaves reset at startNs with the mixer passing and the sensor still, and from the given chip on the
+# sensor and the mixer follow the pattern together, as they do for the matched code, after which the
+# mixer opens as in chip 128. The mixer never stands open before the pattern, because the integrator's
+# inputs would then float.
 proc dt::write_pattern_stimulus {path startNs firstChip pattern} {
     variable chipNs
     if {$startNs < 4 * $chipNs || fmod($startNs, $chipNs) != 0} {
@@ -167,7 +169,7 @@ proc dt::write_pattern_stimulus {path startNs firstChip pattern} {
             || $firstChip + [llength $pattern] > 128 || ![llength $pattern]} {
         error "pattern of [llength $pattern] chips from chip '$firstChip' does not fit a frame"
     }
-    set pn {{0 0}}
+    set pn [list {0 0} [list $startNs 1]]
     set pnb {{0 0}}
     set driveP {{0 0}}
     set driveN {{0 1}}

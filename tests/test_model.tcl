@@ -1,49 +1,57 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts model.tcl]
 
 # INTEGRATOR RATES
-# Readings of v <- v (1 - leak) + gain u, started late by start chips, after 32, 64 and 128 chips.
-proc ramp_readings {gain leak start input} {
+# Readings of v <- v (1 - leak) + gain u, started late by start chips, after n, 2n and 4n chips.
+proc ramp_readings {gain leak start input {n 16}} {
     set keep [expr {1.0 - $leak}]
-    return [lmap n {32 64 128} { expr {$gain * $input * (1 - pow($keep, $n - $start)) / $leak} }]
+    return [lmap k [list $n [expr {2 * $n}] [expr {4 * $n}]] {
+        expr {$gain * $input * (1 - pow($keep, $k - $start)) / $leak}
+    }]
 }
 
 expect model.rates_gain {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] gain
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] gain
 } 0.36 1e-6
 expect model.rates_leak {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] leak
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] leak
 } 2e-4 1e-8
 expect model.rates_start {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] start
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 2e-4 0.25 5e-3]] start
 } 0.25 1e-4
+expect model.rates_other_base {
+    dict get [dt::integrator_rates 5e-3 32 {*}[ramp_readings 0.36 2e-4 0.25 5e-3 32]] leak
+} 2e-4 1e-8
 expect model.rates_start_early {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 1e-4 -0.5 5e-3]] start
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 1e-4 -0.5 5e-3]] start
 } -0.5 1e-4
 expect model.rates_negative_input {
-    dict get [dt::integrator_rates -5e-3 {*}[ramp_readings 0.5 1e-4 0.1 -5e-3]] gain
+    dict get [dt::integrator_rates -5e-3 16 {*}[ramp_readings 0.5 1e-4 0.1 -5e-3]] gain
 } 0.5 1e-6
 expect model.rates_negative_leak {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 -6e-5 0.2 5e-3]] leak
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 -6e-5 0.2 5e-3]] leak
 } -6e-5 1e-9
 expect model.rates_negative_leak_gain {
-    dict get [dt::integrator_rates 5e-3 {*}[ramp_readings 0.36 -6e-5 0.2 5e-3]] gain
+    dict get [dt::integrator_rates 5e-3 16 {*}[ramp_readings 0.36 -6e-5 0.2 5e-3]] gain
 } 0.36 1e-6
-expect_error model.rates_no_ramp {
-    dt::integrator_rates 5e-3 0.05 0.09 0.2
-} "*not a ramp with a leak*"
 expect model.rates_no_leak {
-    dict get [dt::integrator_rates 1e-3 0.0112 0.0224 0.0448] leak
+    dict get [dt::integrator_rates 1e-3 16 0.0056 0.0112 0.0224] leak
 } 0.0
+expect_error model.rates_no_ramp {
+    dt::integrator_rates 5e-3 16 0.05 0.09 0.2
+} "*not a ramp with a leak*"
 expect_error model.rates_swapped_readings {
-    lassign [ramp_readings 0.36 2e-4 0.25 5e-3] v32 v64 v128
-    dt::integrator_rates 5e-3 $v32 $v128 $v64
+    lassign [ramp_readings 0.36 2e-4 0.25 5e-3] v1 v2 v4
+    dt::integrator_rates 5e-3 16 $v1 $v4 $v2
 } "*do not follow*"
 expect_error model.rates_wrong_sign {
-    dt::integrator_rates 5e-3 -0.05 -0.1 -0.2
+    dt::integrator_rates 5e-3 16 -0.05 -0.1 -0.2
 } "*do not follow*"
 expect_error model.rates_garbled {
-    dt::integrator_rates 5e-3 0.05 0.1 nan0.2
+    dt::integrator_rates 5e-3 16 0.05 0.1 nan0.2
 } "*not a number*"
+expect_error model.rates_bad_base {
+    dt::integrator_rates 5e-3 2.5 0.05 0.1 0.2
+} "*base of at least 4*"
 
 # ETA
 expect model.eta_between {

@@ -60,7 +60,7 @@ expect stimulus.pattern_pn {
     dt::write_pattern_stimulus $path 1000 2 {1 1 0 0}
     regexp -line {^vpn_s pn_s 0 (.*)$} [dt::read_text $path] -> source
     set source
-} "pwl(0 0 1400.000n 0 1401.000n {vdd} 1800.000n {vdd} 1801.000n 0)"
+} "pwl(0 0 1000.000n 0 1001.000n {vdd} 1800.000n {vdd} 1801.000n 0)"
 expect stimulus.pattern_pnb_opens {
     set path [write_file pattern.spice ""]
     dt::write_pattern_stimulus $path 1000 2 {1 1 0 0}
