@@ -15,7 +15,7 @@ STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spi
 COSIM := build/cosim/dt_trim_cosim.vvp
 LAYOUT := build/layout/dt_core.gds
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends flow logic-cases clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends flow logic-cases plots datasheet clean
 
 all: build
 
@@ -94,6 +94,15 @@ logic-cases:
 flow:
 	tclsh flow/dt_trim/run.tcl
 
+# DATASHEET
+# Drawn from the last whole signoff runs, never from design runs. make plots fails, and leaves no
+# picture, for a plot whose data the run does not hold.
+plots:
+	tclsh scripts/plots.tcl build/signoff/dawn_trim doc
+
+datasheet: plots
+	tclsh scripts/datasheet.tcl build/signoff/dawn_trim build/signoff/dt_core doc/datasheet.rst
+
 # Every configuration is run whole; signoff/pending lists what is not met yet.
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
@@ -102,7 +111,9 @@ signoff: build
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# The datasheet is written from the run that make signoff leaves, so a run that cannot feed it fails.
 test: build tcl-tests logic-sim logic-synth signoff
+	$(MAKE) --no-print-directory datasheet
 
 # RUNS WHILE DESIGNING
 typ: build
@@ -141,14 +152,15 @@ model: build
 	signoff sim $(MAIN) trim --corner $(CORNER_LIST) --out build/model
 	tclsh scripts/model_table.tcl $(MODEL_PARAMS)
 
-build/model/spec/trim/tt/model.params: | build
+build/model_tt/spec/trim/tt/model.params: | build
 	signoff sim $(MAIN) trim --corner tt --out build/model_tt
-	mkdir -p $(dir $@)
-	cp build/model_tt/spec/trim/tt/model.params $@
 
-# make trim STEP=25m: the code and the settled output of the model at tt.
-trim: build/model/spec/trim/tt/model.params
-	tclsh scripts/trim_step.tcl "$(STEP)" $<
+# make trim STEP=25m: the code and the settled output of the model at tt. The step is checked before
+# the parameters are made.
+trim:
+	@tclsh scripts/trim_step.tcl "$(STEP)"
+	@$(MAKE) --no-print-directory build/model_tt/spec/trim/tt/model.params
+	tclsh scripts/trim_step.tcl "$(STEP)" build/model_tt/spec/trim/tt/model.params
 
 # The trim over 10 to 40 mV in 0.1 mV steps at every corner with each seed's comparator offsets; needs
 # make model and make mc. Recorded in doc/model.rst.

@@ -96,6 +96,8 @@ let nosig_abs_v = abs(out_f9)
 print code_f1 code_f2 code_f3 code_f4 code_f5 trim_done trim_ok
 print out_f1 out_f2 out_f3 out_f4 out_f5
 print step_mv sym_pos_v sym_neg_v sym_min_v sign_errors wrong_abs_v nosig_abs_v code
+linearize vout codev
+wrdata channel_out.dat vout codev
 rusage time
 .endc
 .end

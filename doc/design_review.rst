@@ -26,15 +26,16 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        20 to 120 ns into chip 128 and dt_trim samples on the edge that ends chip 128.
      - sa bench at every corner (hold_errors, row comparator_hold); the code after each trim
        symbol printed by the channel bench (code_f1 to code_f5); the Icarus run of
-       ``make logic-sim``. The logic's own sign-off bench comes later.
+       ``make logic-sim``; the logic bench, whose model decides in chip 128 and whose checks
+       compare each code with the search rule (row logic_bench).
    * - DR2
      - A = 128 T_chip/(R_int C_int) moves from 0.79 to 1.31 of typical over the corners, so
        "A eta 40 to 55 at every corner" left a 40 mV step at code 0 above 0.5 V at ff_cold.
      - serious
      - A eta is centred at 45 at tt, with G(0) at most 0.35 and G(15) at least 2.05 at every
        corner.
-     - vga_dc gain_c0 and gain_c15 at every corner. The model's trim bench over 10 to 40 mV, and A
-       printed by its block runs, come with the model (pending).
+     - vga_dc gain_c0 and gain_c15 at every corner; the trim bench over 10 to 40 mV at every corner
+       (rows trim_low and trim_high), which prints A from its block runs (a_gain).
    * - DR3
      - The letter's boost stage with PMOS against an NMOS reference puts sqrt(mu_p/mu_n) into the
        gain, which drifts 5 to 14% between 27 C and either end of the range.
@@ -49,8 +50,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - serious
      - An always-on base. The base is 6 units, not 3, because the pairs and tails run in moderate
        inversion at the low codes and the gain grows faster than the square root of the tail.
-     - vga_dc step_min and ratio_max at every corner (row vga_step_ratio, at most 1.30). The
-       model's trim bench in 1 mV steps comes with the model (pending).
+     - vga_dc step_min and ratio_max at every corner (row vga_step_ratio, at most 1.30); the trim
+       bench in 1 mV steps at every corner (rows trim_low, trim_high, trim_symbols).
    * - DR5
      - With dt_integ integrating, C_int blocks DC and the VGA is unloaded, so vga_dc would read the
        gain 1.08 times high at code 15.
@@ -63,7 +64,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        taken there measures compression.
      - serious
      - The agree bench compares one positive symbol at the code the model's trim picks.
-     - agree bench, not built yet (pending with the model).
+     - agree bench at tt (row model_agreement), whose symbol lands near 0.37 V; ``make
+       agree-ends`` at 10 and 40 mV at ss_hot and ff_cold, recorded in doc/model.rst.
    * - DR7
      - A 1 MOhm sense on a single-stage OTA caps its loaded gain near 61.6 dB, below 66 dB, and the
        integrator leaks 4.3% a symbol.
@@ -83,8 +85,9 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - minor
      - Adjacent ratio at most 1.30 (DR12) and comparator sigma(offset) at most 3 mV.
      - vga_dc ratio_max (row vga_step_ratio); sa thr_err_mv (row comparator_threshold); sa_offset
-       over 20 seeds (rows comparator_a_offset_* and comparator_b_offset_*). The trim run on the
-       model with the comparator offsets of the seeds comes with the model.
+       over 20 seeds, now run inside the mc bench (rows comparator_a_offset_* and
+       comparator_b_offset_*); ``make trim-seeds``, the trim on the model with each seed's
+       comparator offsets, recorded in doc/model.rst.
    * - DR10
      - The block budgets add up to 335 uA, a 33% margin to 0.8 mW, not 40%.
      - minor
@@ -117,7 +120,10 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        because comparator b's worst offset at 0.3 V over the 20 seeds (-3.05 mV, sa_offset) already
        exceeds the 2.6 mV the old ratio left.
      - vga_dc ratio_max against row vga_step_ratio (at most 1.30) at every corner. The trim on the
-       model in 0.1 mV steps with each seed's comparator offsets comes with the model.
+       model in 0.1 mV steps at every corner with each seed's comparator offsets is ``make
+       trim-seeds``, recorded in doc/model.rst. It is not a CI row, because a corner's run would
+       need the 20 seeds' comparator decks; the trim bench's rows carry each corner's own
+       comparator errors.
    * - DR13
      - 20 seeds of three offset decks, drift, dt_core's DRC, LVS and extraction, four faults and the
        flow could take 30 to 35 minutes of CI.
@@ -130,15 +136,19 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - The logic bench runs with no corner and cannot read the corners' parameter tables.
      - serious
      - Parameter sets in tests/cases/ from a committed generator.
-     - Comes with the model and the logic bench (pending).
+     - The logic bench (rows logic_bench and logic_reset) on 14 parameter sets written by
+       scripts/logic_cases.tcl, whose output the bench checks against the committed sets; its
+       planted fault (the window moving the wrong way) is caught.
    * - DR15
      - One seed draws differently in different decks, so a residue taken across decks carries
        about 26 mV rms of pure difference.
      - minor
      - The OTA offset and the residue come from one deck (bench offset), and model and transistors
        are compared by their spread over the seeds.
-     - offset bench over 20 seeds (row integrator_offset), nosig bench over 20 seeds (row
-       no_signal_transistors_mismatch).
+     - The mc bench runs the offset deck at each of 20 seeds (row integrator_offset) and feeds the
+       same run's figures to the model (row no_signal_mismatch); ``make mc`` prints the model's
+       and the transistors' no-signal outputs with their rms and worst side by side, and the nosig
+       bench holds the transistor row (no_signal_transistors_mismatch).
    * - DR16
      - Dropping every wire estimate when dt_core is drawn would leave the undrawn nets between blocks
        without routing load.
@@ -156,7 +166,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - A leak taken from dt_integ alone misses the comparators' load.
      - minor
      - The model's leak comes from a run of dt_integ with both dt_sa at its outputs.
-     - Comes with the model (pending).
+     - The trim, agree and mc benches: the integrator run of their block runs is the offset deck's
+       read path with both dt_sa and their references at the outputs (doc/model.rst).
    * - DR19
      - No noise bench, and signoff sim with its default folder rewrites the whole run's table.
      - minor

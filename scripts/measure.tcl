@@ -1,6 +1,11 @@
 namespace eval dt {}
 
 # READING
+# A finite number; Tcl's own test also takes nan and inf.
+proc dt::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc dt::read_text {path {what file}} {
     if {![file readable $path]} {
         error "no $what $path"
@@ -31,7 +36,7 @@ proc dt::read_blocks {path} {
             error "$path:$lineNumber: expected two numbers, got '$line'"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![dt::is_number $word]} {
                 error "$path:$lineNumber: '$word' is not a number"
             }
         }
@@ -105,7 +110,7 @@ proc dt::log_value {text name} {
     if {![regexp -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $text -> value]} {
         error "no value of $name in the log"
     }
-    if {![string is double -strict $value]} {
+    if {![dt::is_number $value]} {
         error "$name = '$value' is not a number"
     }
     return $value

@@ -63,7 +63,7 @@ proc dt::spread {values} {
     set worst {}
     set index 0
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![dt::is_number $value]} {
             error "'$value' is not a number"
         }
         set sum [expr {$sum + $value * $value}]

@@ -36,7 +36,7 @@ proc dt::model_tables {blocks {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
 # is q^n (1 + q^n). A ramp that steepens as it grows reads as a negative leak.
 proc dt::integrator_rates {input n v1 v2 v4} {
     foreach value [list $input $n $v1 $v2 $v4] {
-        if {![string is double -strict $value]} {
+        if {![dt::is_number $value]} {
             error "integrator reading '$value' is not a number"
         }
     }
@@ -75,7 +75,7 @@ proc dt::eta_per_code {measured} {
         error "eta needs codes 0 and 15 at least, got '$codes'"
     }
     dict for {code value} $measured {
-        if {![string is double -strict $value] || $value <= 0.5 || $value > 1.05} {
+        if {![dt::is_number $value] || $value <= 0.5 || $value > 1.05} {
             error "eta '$value' at code $code is not a settling factor"
         }
     }
@@ -98,7 +98,7 @@ proc dt::write_model_params {path comments parameters} {
             error "model parameter $name is missing"
         }
         foreach value [join [dict get $parameters $name]] {
-            if {![string is double -strict $value]} {
+            if {![dt::is_number $value]} {
                 error "model parameter $name holds '$value'"
             }
         }
@@ -137,7 +137,7 @@ proc dt::read_sweep {path} {
             error "$path:$lineNumber: expected five fields, got '$line'"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![dt::is_number $word]} {
                 error "$path:$lineNumber: '$word' is not a number"
             }
         }
@@ -179,7 +179,7 @@ proc dt::read_model_params {path} {
         if {$line eq "" || [string match "#*" $line]} continue
         set values [lassign [regexp -all -inline {\S+} $line] key]
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![dt::is_number $value]} {
                 error "$path:$lineNumber: '$value' is not a number"
             }
         }

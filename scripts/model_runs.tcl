@@ -118,7 +118,7 @@ proc model::eta {tables gain} {
         }
         foreach {state level} [list on $vdrv off 0] {
             append control [string map [list @S@ $state @C@ $code @L@ $level] {alter vsen dc = @L@
-tran 1n 3.85u
+tran 4n 3.85u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let out_@S@_@C@ = 10

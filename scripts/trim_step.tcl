@@ -1,14 +1,18 @@
 source [file join [file dirname [info script]] model.tcl]
 
-# make trim STEP=25m: the model with dt_trim at one step, on the parameters of a trim bench run.
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/trim_step.tcl STEP PARAMETER_FILE"
+# make trim STEP=25m: the model with dt_trim at one step, on the parameters of a trim bench run. With
+# the step alone, the step is only checked.
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh scripts/trim_step.tcl STEP \[PARAMETER_FILE\]"
     exit 2
 }
 lassign $argv step params
 if {[catch {dt::parse_step $step} microvolts]} {
     puts stderr "trim: $microvolts (STEP=25m, from 10m to 40m)"
     exit 1
+}
+if {$params eq ""} {
+    exit 0
 }
 if {[catch {dt::read_model_params $params} message]} {
     puts stderr "trim: $message"

@@ -91,3 +91,9 @@ expect measure.drift_cold_high {dict get [dt::drift_percent 1.10 1.0 0.95] cold}
 expect measure.drift_hot_low {dict get [dt::drift_percent 1.10 1.0 0.95] hot} -5.0 1e-9
 expect_error measure.drift_negative_gain {dt::drift_percent -1 1 1} "*not a positive*"
 expect_error measure.drift_garbled {dt::drift_percent 1 1.0x 1} "*not a positive*"
+
+# NOT A NUMBER
+expect_error measure.log_value_nan {dt::log_value "sym_v = nan\n" sym_v} "*not a number*"
+expect_error measure.log_value_inf {dt::log_value "sym_v = -inf\n" sym_v} "*not a number*"
+expect_error measure.blocks_nan {dt::read_blocks [write_file nan.dat " v-sweep vout\n0.0 nan\n"]} "*not a number*"
+expect measure.number_exponent {dt::is_number 1.5e-3} 1

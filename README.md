@@ -98,11 +98,16 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | `make typ` | `signoff sim` of the channel bench at tt |
 | `make corners` | the channel bench at each corner, one after the other |
 | `make core` | dt_core drawn, `signoff run signoff/dt_core.toml` (DRC, LVS, extraction, its gain row and the layout fault), then vga_dc and vga_ac on the extraction |
-| `make mc` | the three mismatch benches over seeds 1 to 20 at tt, then each seed's figures with their rms and worst |
+| `make mc` | the mc bench (offset and sa_offset decks, and the model with no signal) and the nosig bench over seeds 1 to 20 at tt, then each seed's figures with their rms and worst, the model's no-signal output beside the transistors' |
+| `make model` | the trim bench at the four corners into `build/model`, writing each corner's model parameters, then the parameters as one table |
+| `make trim STEP=25m` | the model's trimmed code and output at tt for one step from 10m to 40m (a clear error outside it or for a malformed value); the tt parameters are made first if missing |
+| `make trim-seeds` | after `make model` and `make mc`: the trim on the model over 10 to 40 mV in 0.1 mV steps at every corner with each seed's comparator offsets, recorded in `doc/model.rst` |
+| `make agree-ends` | the agree bench at 10 and 40 mV at ss_hot and ff_cold, recorded in `doc/model.rst` |
+| `make flow` | the stock OpenROAD flow of dt_trim on sky130hd in `build/flow`, with its violations and slack at the slow and fast corners |
+| `make logic-cases` | rewrites the logic bench's parameter sets in `tests/cases/logic/` from `scripts/logic_cases.tcl` |
 | `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
 | `make layout-png` | the layout picture `doc/dt_core_layout.png`, from Magic under Xvfb (Debian's xvfb) |
 
-`make trim`, `make model` and `make datasheet` do not exist yet; they stand in `signoff/pending`.
 
 ## Ports
 
@@ -152,10 +157,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | design/ | xschem leaf cells, with the reason for each size beside the device |
 | spice/ | dt_core and dt_ana, hand-written above the leaves |
-| rtl/, tb/ | dt_trim, its d_cosim wrapper and its Icarus testbench |
+| rtl/, tb/ | dt_trim, its d_cosim wrapper, its Icarus testbench, the model's frame bench and the logic bench |
+| model/ | the real-number channel model, described in `doc/model.rst` |
+| flow/ | the OpenROAD configuration, SDC and run script of dt_trim |
 | layout/ | Magic Tcl of dt_core and its picture's script |
-| benches/ | ngspice decks, the drift command bench and the crossed-corner configuration |
+| benches/ | ngspice decks, the command benches (drift, trim, agree, mc, logic) and the crossed-corner configuration |
 | scripts/ | code generator, stimulus writer and measurement procedures in Tcl |
-| tests/ | known-answer tests of the Tcl procedures, and the planted faults in tests/faults/ |
+| tests/ | known-answer tests of the Tcl procedures, the logic bench's parameter sets in tests/cases/ (generated, with their generator) and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review table, design failures, corner runs, dt_trim notes, layout picture |
