@@ -172,7 +172,9 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - No noise bench, and signoff sim with its default folder rewrites the whole run's table.
      - minor
      - A noise bench with unlocked figures; design runs use --out.
-     - Comes with the datasheet (pending).
+     - The noise bench at every corner, with the poly-resistor noise check as a row
+       (poly_resistor_noise); the datasheet reads only the report of a whole run, checks its
+       values table against the report and names the run.
    * - DR20
      - A layout picture drawn through Python goes against the project's Tcl scripts.
      - minor

@@ -140,9 +140,14 @@ proc dt::channel_levels {plan startNs} {
 # Writes the SPICE sources. Digital levels swing to {vdd}, the sensor drive to {vdrv}; the references are
 # differential volts, added around vcmo in the deck.
 proc dt::write_channel_stimulus {path plan startNs} {
-    array set levels [dt::channel_levels $plan $startNs]
+    dt::write_sources $path "Channel stimulus" [dt::channel_levels $plan $startNs]
+}
+
+# The bench's sources from a level list of each signal.
+proc dt::write_sources {path title levelList} {
+    array set levels $levelList
     set handle [open $path w]
-    puts $handle "* Channel stimulus, written by scripts/stimulus.tcl; do not edit"
+    puts $handle "* $title, written by scripts/stimulus.tcl; do not edit"
     foreach name {pn pnb rst clk_cmp sym_end} {
         puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdd}}]"
     }
@@ -188,18 +193,6 @@ proc dt::write_pattern_stimulus {path startNs firstChip pattern} {
     set end [expr {$startNs + $chip * $chipNs}]
     lappend pn [list $end 0]
     lappend pnb [list $end 0]
-    array set levels [list pn $pn pnb $pnb rst [list {0 1} [list $startNs 0]] clk_cmp {{0 0}} \
-        sym_end {{0 0}} drive_p $driveP drive_n $driveN ref_a {{0 0.2}} ref_b {{0 -0.2}}]
-    set handle [open $path w]
-    puts $handle "* Pattern stimulus, written by scripts/stimulus.tcl; do not edit"
-    foreach name {pn pnb rst clk_cmp sym_end} {
-        puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdd}}]"
-    }
-    foreach name {drive_p drive_n} {
-        puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdrv}}]"
-    }
-    foreach name {ref_a ref_b} {
-        puts $handle "v${name} ${name}_d 0 [dt::pwl $levels($name) 1]"
-    }
-    close $handle
+    dt::write_sources $path "Pattern stimulus" [list pn $pn pnb $pnb rst [list {0 1} [list $startNs 0]] \
+        clk_cmp {{0 0}} sym_end {{0 0}} drive_p $driveP drive_n $driveN ref_a {{0 0.2}} ref_b {{0 -0.2}}]
 }

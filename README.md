@@ -40,53 +40,63 @@ generated file committed with its generator; no GDS is committed.
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
-`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit eb6ecf4, at the
-corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C).
-In every bench dt_core is its extracted layout (capacitance only); dt_mixer, dt_integ and dt_sa are
-schematics with estimated wire loads between the blocks. The model does not exist yet.
+The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` started at 04:57
+UTC on 2026-12-20 on the tree of commit 16c35b0 (SIGNOFF PASS, 48 of 48 rows met, 3 of 3 planted
+faults caught), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and
+ff_cold (1.98 V, -20 C). In every bench dt_core is its extracted layout (capacitance only); dt_mixer,
+dt_integ and dt_sa are schematics with estimated wire loads between the blocks. Model figures come from
+the real-number model on parameters from block runs of the same netlists (`doc/model.rst`). The
+datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last whole run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | VGA gain at code 0 | at most 0.40 | 0.359 | ss_hot | extracted dt_core, vga_dc |
 | VGA gain at code 15 | at least 1.9 | 2.209 | ss_cold | extracted dt_core, vga_dc |
 | least gain step | at least 0 | 0.087 | ss_cold | extracted dt_core, vga_dc |
-| linearity G, least and largest | 0.5 to 1.5 | 1.006, 1.169 | ss_hot, ff_cold | extracted dt_core, vga_dc |
+| linearity G, least and largest | 0.5 to 1.5 | 1.006, 1.170 | ss_hot, ff_cold | extracted dt_core, vga_dc |
 | VGA bandwidth at code 15 | at least 20 MHz | 63.0 MHz | ss_hot | extracted dt_core, vga_ac |
-| gain at code 15 of dt_core alone | at least 1.9 | 2.208 | ss_cold | extracted dt_core, core |
 | smaller signed symbol, 25 mV step | at least 0.3 V | 0.368 V at tt, 0.329 V over all corners | tt, ff_cold | extracted dt_core, channel |
 | wrong decisions on the signed symbols | 0 | 0 | every corner | extracted dt_core, channel |
 | partner code | within 0.15 V | 0.046 V | tt | extracted dt_core, channel |
 | no signal, no mismatch drawn | within 0.1 V | 0.000018 V | tt | extracted dt_core, channel |
-| no signal at code 15, 20 mismatch seeds | within 0.1 V (own row) | 0.030 V | tt, seed 15 | extracted dt_core, nosig |
 | channel power at code 15 | at most 0.8 mW | 0.348 mW | tt | extracted dt_core, power |
 | gain drift at the trimmed code, -20 and 85 C | within 8% | -5.8%, +6.3% | ff_cold, ss_hot | extracted dt_core, drift |
-| channel output drift at the trimmed code, printed beside it | none | -3.8%, -2.0% at ff_cold; -3.1%, +2.9% at ss_hot | | extracted dt_core, drift |
 | integrator phase margin, DM and CM | at least 45 deg | 68.3, 77.0 deg | ff_cold | schematic, loop |
 | bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted dt_core, startup |
-| OTA offset, sigma over 20 seeds | at most 0.4 mV (own row) | 0.215 mV | tt | extracted dt_core, offset |
-| comparator offsets, sigma over 20 seeds | at most 3 mV (own rows) | 1.46 to 1.74 mV | tt | schematic, sa_offset |
-| trim on the model, model agreement, mismatch on the model | | not built yet | | pending |
-| logic bench, reset test, flow | | not built yet | | pending |
+| model trim, least output over 10 to 40 mV | at least 0.3 V | 0.312 V | ff_cold, 31 mV | model, trim |
+| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.401 V | ff_cold, 40 mV | model, trim |
+| model trim, most symbols | at most 5 | 5 | every corner | model, trim |
+| model against transistors, one symbol at the model's code | within 40 mV | 3.25 mV | tt | model and extracted dt_core, agree |
+| model with no signal, 20 seeds | within 0.1 V | 0.017 V | tt, seed 3 | model, mc |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus, logic |
+| routing and DRC violations of dt_trim | 0 | 0 | | OpenROAD flow, flow |
+| setup and hold slack, slow corner | at least 0 | 17.47 ns, 0.678 ns | | routed dt_trim, flow |
+| setup and hold slack, fast corner | at least 0 | 19.17 ns, 0.183 ns | | routed dt_trim, flow |
+| derate applied, early and late | at least 5% | 5% | | flow |
 
-The stretch rows are printed by every run: linearity within 0.8 to 1.2 and the bandwidth stretch of
-30 MHz are met. The channel's codes after the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at
-ss_hot and ss_cold and 4 2 1 1 1 at ff_cold, each ending with trim_ok high. dt_core alone
-(`signoff/dt_core.toml`) passes DRC with no violation, LVS (88 devices and 14 ports match) and
-extraction, and its layout fault is caught, so it ends SIGNOFF PASS.
+Project rows held in the same run: comparator hold (0 errors), decision time (4.73 ns at ss_hot),
+threshold error (2.01 mV at ff_cold), adjacent gain ratio (1.287 at ss_cold, at most 1.30), OTA gain
+(111.3 dB), trim_ok and the settled symbol on transistors (0.329 V at ff_cold, inside 0.3 to 0.5 V),
+vcmi (1.104 to 1.197 V), tail current (87.5 uA at tt), sensor step (24.48 mV at ff_cold), the
+comparator offsets over 20 seeds (sigma 1.49 to 1.74 mV, at most 3 mV), the OTA offset over 20 seeds
+(sigma 0.215 mV, at most 0.4 mV), no signal on transistors over 20 seeds (0.030 V at seed 15) and the
+poly-resistor noise check of the noise bench. The stretch rows (linearity within 0.8 to 1.2,
+bandwidth at least 30 MHz) are met. The channel's codes after the five trim symbols were 4 2 3 3 3 at
+tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at ff_cold, each ending with trim_ok high. dt_core
+alone (`signoff/dt_core.toml`) passes DRC, LVS (88 devices and 14 ports) and extraction, and its
+layout fault is caught, so it ends SIGNOFF PASS.
 
-The project's own rows (comparator hold, decision time and threshold, adjacent gain ratio at most 1.30,
-OTA gain, trim window on transistors, vcmi range, tail current, sensor step, and the mismatch rows)
-are in `signoff/dawn_trim.toml` and met in the same run. What is not met or not built stands in
-`signoff/pending`, which CI prints. That includes two misses at crossed corners outside CI, recorded
-in `doc/corners.rst`: vcmi at four crossings and the first gain step at fs_hot and ff_hot_low.
+The noise bench prints an estimate of the channel's output noise over one symbol at code 15, from
+.noise of the VGA and the integrator (unlocked figures, see the datasheet). What is not met stands in
+`signoff/pending`, which CI prints: two misses at crossed corners outside CI, recorded in
+`doc/corners.rst` (vcmi at four crossings and the first gain step at fs_hot and ff_hot_low).
 
 ## Running it
 
 On a fresh machine of this kind, from the project's root (the test command is `make test`):
 
 ```
-bash .ci/run     # installs what the build uses, then runs make test
+bash .ci/run     # installs what the build uses (Debian's gnuplot-nox and tcllib where missing), then runs make test
 make typ         # the whole channel at typical: integrator outputs and the trimmed code
 ```
 
@@ -94,7 +104,7 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells in `build/netlist/`, and dt_core's with its leaves |
 | `make layout` | dt_core drawn by Magic into `build/layout/dt_core.gds` |
-| `make test` | netlists, layout, stimulus and co-simulation model, the Tcl known-answer tests, the Icarus run of dt_trim, a Yosys latch check, then `signoff run` on every configuration in `signoff/` and the pending list |
+| `make test` | netlists, layout, stimulus and co-simulation model, the Tcl known-answer tests, the Icarus run of dt_trim, a Yosys latch check, then `signoff run` on every configuration in `signoff/`, the pending list and the datasheet |
 | `make typ` | `signoff sim` of the channel bench at tt |
 | `make corners` | the channel bench at each corner, one after the other |
 | `make core` | dt_core drawn, `signoff run signoff/dt_core.toml` (DRC, LVS, extraction, its gain row and the layout fault), then vga_dc and vga_ac on the extraction |
@@ -107,6 +117,8 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | `make logic-cases` | rewrites the logic bench's parameter sets in `tests/cases/logic/` from `scripts/logic_cases.tcl` |
 | `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
 | `make layout-png` | the layout picture `doc/dt_core_layout.png`, from Magic under Xvfb (Debian's xvfb) |
+| `make plots` | the datasheet's plots in `doc/`, drawn by gnuplot (Debian's gnuplot-nox) from the last whole run |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the reports of the last whole runs of both configurations; `make test` ends with it |
 
 
 ## Ports
@@ -165,4 +177,4 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | scripts/ | code generator, stimulus writer and measurement procedures in Tcl |
 | tests/ | known-answer tests of the Tcl procedures, the logic bench's parameter sets in tests/cases/ (generated, with their generator) and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures, corner runs, dt_trim notes, layout picture |
+| doc/ | the datasheet (generated) and its plots, the model notes, design review table, design failures, corner runs, dt_trim notes, layout picture |
