@@ -263,9 +263,22 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 17 min 9 s
      - 130 min (128.5 user, 1.1 system)
      - not taken again
+   * - ``.ci/run`` on a clean clone of commit 9dcfaa3, empty HOME, 8 cores, with the model, logic
+       bench, flow, noise bench, two more faults and the datasheet
+     - 39 min 0 s
+     - 231 min (229.1 user, 2.2 system)
+     - channel 31%, mc (20 seeds) 20%, drift 11%, trim 10%, nosig (20 seeds) 8%; the faults took
+       7 min 15 s after the rows, most of it the trim bench again at four corners
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
 a corner against 243 to 263 s), and vga_dc about four times (11 min a corner at tt), because every
-finger and dummy of the flat extraction is its own instance. Each vga_dc point also needs ngspice's
-gmin stepping; that was measured and is not the cost (a run without it took the same time).
+finger and dummy of the flat extraction is its own instance. The vga_dc part was later traced to
+gmin stepping at every point of its DC sweep under sign-off's simulator set-up (its HSPICE
+compatibility mode), which the earlier check, run without that set-up, could not see. The sweep is now
+a slow ramp and vga_dc takes 63 to 87 s a corner (see the design failures).
+
+The run of 9dcfaa3 missed the 30-minute aim by 9 minutes. Its CPU time alone needs 29 minutes on 8
+cores, and two waits added the rest: drift (13 min a corner, the longest single job) was started only
+after the channel runs, 18 minutes in, and the faults ran after the rows, four trim runs on four
+cores for most of their 7 minutes, while 106 core-minutes of the run stood idle.

@@ -693,8 +693,9 @@ proc datasheet::results_section {runs} {
 proc datasheet::intro_section {} {
     set text "dawn-trim is a capacitive-sensor read channel for a wearable health-patch SoC, a hard macro on "
     append text "SKY130 at 1.8 V. The sensor is excited with a 128-chip code at 5 MHz and its step of 10 to 40 mV "
-    append text "(differential) is read by correlation. A multi-tanh VGA amplifies the step with a gain of 0.4 to "
-    append text "1.9 over 16 codes, a passive double-balanced quad multiplies it by the same code, and a resettable "
+    append text "(differential) is read by correlation. A multi-tanh VGA, whose gain runs over 16 codes from at "
+    append text "most 0.4 to at least 1.9, amplifies the step, a passive double-balanced quad multiplies it by the "
+    append text "same code, and a resettable "
     append text "active-RC integrator sums one symbol. Only the matching code survives the integration, so offsets "
     append text "ahead of the mixer and the codes of other channels cancel. Two StrongARM comparators read the "
     append text "integrator output. The trim search sets the VGA code once at production test, so that a symbol "

@@ -40,9 +40,10 @@ generated file committed with its generator; no GDS is committed.
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` started at 04:57
-UTC on 2026-12-20 on the tree of commit 16c35b0 (SIGNOFF PASS, 48 of 48 rows met, 3 of 3 planted
-faults caught), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and
+The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
+`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit 9dcfaa3 (both
+SIGNOFF PASS; 49 of 49 rows met and 3 of 3 planted faults caught in the first, and the layout fault in
+the second), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and
 ff_cold (1.98 V, -20 C). In every bench dt_core is its extracted layout (capacitance only); dt_mixer,
 dt_integ and dt_sa are schematics with estimated wire loads between the blocks. Model figures come from
 the real-number model on parameters from block runs of the same netlists (`doc/model.rst`). The
@@ -66,7 +67,7 @@ datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last who
 | model trim, least output over 10 to 40 mV | at least 0.3 V | 0.312 V | ff_cold, 31 mV | model, trim |
 | model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.401 V | ff_cold, 40 mV | model, trim |
 | model trim, most symbols | at most 5 | 5 | every corner | model, trim |
-| model against transistors, one symbol at the model's code | within 40 mV | 3.25 mV | tt | model and extracted dt_core, agree |
+| model against transistors, one symbol at the model's code | within 40 mV | 3.37 mV | tt | model and extracted dt_core, agree |
 | model with no signal, 20 seeds | within 0.1 V | 0.017 V | tt, seed 3 | model, mc |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus, logic |
 | routing and DRC violations of dt_trim | 0 | 0 | | OpenROAD flow, flow |
@@ -87,8 +88,9 @@ alone (`signoff/dt_core.toml`) passes DRC, LVS (88 devices and 14 ports) and ext
 layout fault is caught, so it ends SIGNOFF PASS.
 
 The noise bench prints an estimate of the channel's output noise over one symbol at code 15, from
-.noise of the VGA and the integrator (unlocked figures, see the datasheet). What is not met stands in
-`signoff/pending`, which CI prints: two misses at crossed corners outside CI, recorded in
+.noise of the VGA and the integrator (unlocked figures, see the datasheet). That run took 39 minutes of wall time and
+231 CPU-minutes on 8 cores, 9 minutes over the project's aim of 30 (`doc/corners.rst` records why).
+What is not met stands in `signoff/pending`, which CI prints: two misses at crossed corners outside CI, recorded in
 `doc/corners.rst` (vcmi at four crossings and the first gain step at fs_hot and ff_hot_low).
 
 ## Running it
