@@ -237,5 +237,5 @@ eta above one
   input and overshot afterwards.
 - Fix: eta from eight chips of the pattern 11001100, which ends low so that the returned charge
   carries no signal, as after chip 127 of a symbol, with the mixer passing from reset on and the
-  pattern starting on chip 10; g referred to the voltage measured at the integrator's input pins.
-  eta is now 1.002 to 1.006 at ss_hot and about 1.005 at tt.
+  pattern starting on chip 5; g referred to the voltage measured at the integrator's input pins.
+  eta is now 0.996 to 1.007 at codes 0 and 15 over the four corners (trim bench).

@@ -44,8 +44,8 @@ V_os          32 and 64 chips. The half-difference gives g, the leak and the sta
               (7% of the source at tt)
 swing         the same read path with a 0.1 V test source of either sign, read after 40 chips
 eta(k)        eight chips of the sensor (pattern 11001100, one level change per high chip as in
-              the main code) through dt_core, the mixer and dt_integ at codes 0, 8 and 15, from
-              chip 10 after reset with the mixer passing before it, against g and T_k; linear in
+              the main code) through dt_core, the mixer and dt_integ at codes 0 and 15, from
+              chip 5 after reset with the mixer passing before it, against g and T_k; linear in
               the code between them
 e_a, e_b      the sa_offset deck as it stands
 V_res         the offset deck (mc only; with no mismatch drawn it is some microvolts and is
