@@ -64,7 +64,7 @@ namespace eval datasheet {
 
 # Tcl takes nan and inf for numbers, which no figure may be.
 proc datasheet::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
+    return [dt::is_number $value]
 }
 
 # REPORT

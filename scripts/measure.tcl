@@ -1,9 +1,9 @@
 namespace eval dt {}
 
 # READING
-# A finite number; Tcl's own test also takes nan and inf.
+# A finite number; Tcl's own test also takes nan, inf and an overflow such as 1e999.
 proc dt::is_number {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
 }
 
 proc dt::read_text {path {what file}} {

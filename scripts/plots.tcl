@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval plots {
@@ -47,34 +47,19 @@ proc plots::read_channel {path} {
     return $rows
 }
 
-# trim_sweep.dat of the trim bench: its header, then step_mv code out_v symbols trim_ok a line.
+# trim_sweep.dat of the trim bench: its header, then step_mv code out_v symbols trim_ok a line, read by
+# the model's own reader, and the whole step range.
 proc plots::read_sweep {path} {
     variable sweepHeader
     set lines [split [string trim [dt::read_text $path "trim sweep"]] \n]
     if {[string trim [lindex $lines 0]] ne $sweepHeader} {
         error "$path: the first line is not '$sweepHeader'"
     }
-    set rows {}
-    set lineNumber 1
-    foreach line [lrange $lines 1 end] {
-        incr lineNumber
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 5} {
-            error "$path:$lineNumber: expected five fields, got '$line'"
+    set rows [dt::read_sweep $path]
+    foreach row $rows {
+        if {[lindex $row 4] ni {0 1}} {
+            error "$path: trim_ok is '[lindex $row 4]' at [lindex $row 0] mV, not 0 or 1"
         }
-        foreach word $words {
-            if {![datasheet::finite $word]} {
-                error "$path:$lineNumber: '$word' is not a number"
-            }
-        }
-        lassign $words step code out symbols ok
-        if {$ok ni {0 1}} {
-            error "$path:$lineNumber: trim_ok is '$ok', not 0 or 1"
-        }
-        lappend rows $words
-    }
-    if {![llength $rows]} {
-        error "$path holds no steps"
     }
     set steps [lsort -real [lmap row $rows {lindex $row 0}]]
     if {[lindex $steps 0] > 10 || [lindex $steps end] < 40} {
