@@ -15,7 +15,7 @@ STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spi
 COSIM := build/cosim/dt_trim_cosim.vvp
 LAYOUT := build/layout/dt_core.gds
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends flow logic-cases plots datasheet clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends drift-symbols flow logic-cases plots datasheet clean
 
 all: build
 
@@ -172,6 +172,11 @@ agree-ends: build
 	@status=0; for step in 10 40; do \
 	  AGREE_STEP_MV=$$step signoff sim $(MAIN) agree --corner ss_hot,ff_cold --out build/agree_$$step || status=1; \
 	done; exit $$status
+
+# The channel output at the trimmed code at -20, 27 and 85 C, printed by the drift bench beside its gain
+# drift at the corners that the drift rows name; a design run, recorded in doc/corners.rst.
+drift-symbols: build
+	DRIFT_SYMBOLS=1 signoff sim $(MAIN) drift --corner ss_hot,ff_cold --out build/drift_symbols
 
 clean:
 	rm -rf build

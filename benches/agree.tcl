@@ -36,9 +36,10 @@ close $handle
 set text [blocks::at_code [blocks::bench_body power.sp] {c0=1 c1=1 c2=1 c3=1} $code]
 set text [blocks::replace $text {^\.include \S+/channel_fixture\.spice$} ".include $fixture"]
 set text [blocks::replace $text {^\.save .*$} ".save v(outp) v(outn) v(inp) v(inn)"]
+# Steps of at most 20 ns, as in the channel deck.
 set text [blocks::with_control $text {.control
 set num_threads=1
-tran 4n 27.7u
+tran 20n 27.7u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let symbol_v = 10

@@ -45,7 +45,10 @@ xana vdd 0 inp inn code3 code2 code1 code0 pn pnb rst clk_cmp refa_p refa_n refb
 
 .control
 set num_threads=1
-tran 4n 244.2u
+* Steps of at most 20 ns, ten a chip; the step control adds the points that the edges need. At tt,
+* 10, 20 and 40 ns gave every figure the same to 0.01 mV in 462, 433 and 418 s of analysis; 4 ns
+* took about a fifth longer than 10 ns.
+tran 20n 244.2u
 
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

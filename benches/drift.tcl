@@ -15,7 +15,7 @@ set trimText [blocks::bench_body channel.sp]
 set trimText [blocks::with_control $trimText {.control
 set num_threads=1
 set temp = 27
-tran 4n 140.2u
+tran 20n 140.2u
 let codev = 8 * (v(code3) gt 0.9) + 4 * (v(code2) gt 0.9) + 2 * (v(code1) gt 0.9) + (v(code0) gt 0.9)
 meas tran trimmed_code find codev at=139.9u
 .endc}]
@@ -43,13 +43,20 @@ puts [format "hot_pct = %.3f" [dict get $gain hot]]
 
 # CHANNEL OUTPUT AT THREE TEMPERATURES
 # One positive symbol at the trimmed code. The integrator's R_int C_int drifts too, so this figure is
-# printed beside the gain drift and no row holds it.
+# printed beside the gain drift and no row holds it. Its three symbols would add a third to the bench's
+# time, so they run only with DRIFT_SYMBOLS=1 (make drift-symbols), not in a whole run.
+if {![info exists env(DRIFT_SYMBOLS)] || $env(DRIFT_SYMBOLS) eq "0"} {
+    exit 0
+}
+if {$env(DRIFT_SYMBOLS) ne "1"} {
+    blocks::fail "DRIFT_SYMBOLS is '$env(DRIFT_SYMBOLS)', not 0 or 1"
+}
 set symbolText [blocks::at_code [blocks::bench_body power.sp] {c0=1 c1=1 c2=1 c3=1} $code]
 set symbolText [blocks::with_control $symbolText {.control
 set num_threads=1
 foreach corner_temp -20 27 85
   set temp = $corner_temp
-  tran 4n 27.7u
+  tran 20n 27.7u
   let vdiff = v(outp) - v(outn)
   meas tran symbol find vdiff at=27.61u
   echo "symbol_at $corner_temp = $&symbol"

@@ -48,7 +48,7 @@ set image [file join $folder dt_logic_tb.vvp]
 set log [file join $folder compile.log]
 file delete $image
 set sources [lmap path {model/dt_ana_model.sv rtl/dt_trim.sv tb/dt_logic_tb.sv} { file join $root $path }]
-if {[catch {exec iverilog -g2012 -Wall -s dt_logic_tb -o $image {*}$sources >& $log} message]} {
+if {[catch {exec iverilog -g2012 -Wall -I [file join $root tb] -s dt_logic_tb -o $image {*}$sources >& $log} message]} {
     stop "iverilog failed: $message" $log
 }
 if {![file exists $image]} {

@@ -34,9 +34,9 @@ xana vdd 0 inp inn code3 code2 code1 code0 pn pnb rst clk_cmp refa_p refa_n refb
 .control
 set num_threads=1
 
-* The frame starts at 1 us, and the output is read 10 ns into chip 128. Steps of 8 ns moved the
-* offset deck's no-signal output by 0.03% against 4 ns.
-tran 8n 26.62u
+* The frame starts at 1 us, and the output is read 10 ns into chip 128. Steps of at most 20 ns moved
+* the offset deck's no-signal output by 0.1 to 0.2% against 8 ns at seeds 1 and 2.
+tran 20n 26.62u
 let vout = v(outp) - v(outn)
 let nosig_v = 10
 meas tran nosig_v find vout at=26.61u

@@ -53,12 +53,13 @@ cwia ibias_ota 0 20f
 set num_threads=1
 let bad = 0
 
-* Steps of 8 ns: at seed 1 they moved the no-signal output by 0.03% and V_os by 0.03% against 4 ns,
-* and cut the run by a third.
+* Steps of at most 20 ns, ten a chip: at seeds 1 and 2 they moved the no-signal output by 0.1 to 0.2%
+* and V_os by 0.1 to 0.2% against 8 ns, and cut the run by a third (8 ns had moved them by 0.03%
+* against 4 ns).
 
 * NO SIGNAL
 * The frame starts at 1 us, and the output is read 10 ns into chip 128.
-tran 8n 26.62u
+tran 20n 26.62u
 let vout = v(outp) - v(outn)
 let out_nosig = 10
 meas tran out_nosig find vout at=26.61u
@@ -69,7 +70,7 @@ end
 * VGA HELD IN RESET
 alterparam hold=1
 reset
-tran 8n 26.62u
+tran 20n 26.62u
 let vout = v(outp) - v(outn)
 let out_held = 10
 let out_held_part = 10
@@ -84,7 +85,7 @@ end
 * the same instant is scaled to the symbol, to keep the seed under a minute. Against a full symbol the
 * scaled gain read 0.4% low at seed 1.
 alter vtest dc = 5e-3
-tran 8n 7.41u
+tran 20n 7.41u
 let vout = v(outp) - v(outn)
 let out_test_part = 10
 meas tran out_test_part find vout at=7.4u

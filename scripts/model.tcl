@@ -168,6 +168,14 @@ proc dt::sweep_figures {rows} {
         symbols_max [lindex $slow 3] step_symbols_max_mv [lindex $slow 0] failed_trims $failed]
 }
 
+# FRAME BENCH
+# The model, dt_trim and the frame bench in one Icarus image. A failed compile is an error.
+proc dt::compile_model_bench {root image} {
+    exec iverilog -g2012 -Wall -I [file join $root tb] -s dt_model_tb -o $image \
+        [file join $root model dt_ana_model.sv] [file join $root rtl dt_trim.sv] \
+        [file join $root tb dt_model_tb.sv] 2>@1
+}
+
 # READING A PARAMETER FILE
 # Scalars as values, lists as lists, tables under "table CODE".
 proc dt::read_model_params {path} {

@@ -40,8 +40,7 @@ if {[catch {
 }
 
 set image [file join $folder dt_model_tb.vvp]
-if {[catch {exec iverilog -g2012 -Wall -s dt_model_tb -o $image [file join $root model dt_ana_model.sv] \
-        [file join $root rtl dt_trim.sv] [file join $root tb dt_model_tb.sv] 2>@1} message]} {
+if {[catch {dt::compile_model_bench $root $image} message]} {
     fail "iverilog: $message"
 }
 

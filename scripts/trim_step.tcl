@@ -24,8 +24,7 @@ file mkdir $folder
 set image [file join $folder dt_model_tb.vvp]
 set out [file join $folder trim.dat]
 if {[catch {
-    exec iverilog -g2012 -Wall -s dt_model_tb -o $image [file join $root model dt_ana_model.sv] \
-        [file join $root rtl dt_trim.sv] [file join $root tb dt_model_tb.sv] 2>@1
+    dt::compile_model_bench $root $image
     exec vvp -n $image +params=$params +out=$out +from_uv=$microvolts +to_uv=$microvolts 2>@1
 } message]} {
     puts stderr "trim: $message"

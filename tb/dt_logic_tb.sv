@@ -3,12 +3,9 @@
 
 module dt_logic_tb;
 
-  localparam int CHIP = 200;              // ns
-  localparam int CHIPS = 130;
-  localparam int SYMBOL_END = 128;
-  localparam int DELAY = 10;              // ns, bench signals lag the clock edge
+  `include "dt_channel_bench.svh"
+
   localparam int PINS_VALID = 130;        // ns into chip 128, after clk_cmp has fallen
-  localparam int SEARCH_FRAMES = 8;       // a search that has not ended by then is a failure
   localparam real TOLERANCE = 1e-9;       // V, clocked path against symbol_output
   localparam real CLIP_SHARE = 0.99;      // share of the swing that counts as clipped
 
@@ -16,31 +13,6 @@ module dt_logic_tb;
   localparam int KEEP = 0, UP = 1, DOWN = 2, CODE0 = 3, CODE15 = 4, CROSSED = 5, OUTSIDE = 6,
                  CLIPPED = 7, SEEN = 8, RESTART = 9, LATE_START = 10, POSITIVE = 11, NEGATIVE = 12;
   localparam int EVENTS = 13;
-
-  // CHANNEL AND TRIM
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       trim_start = 1'b0;
-  logic       sym_end = 1'b0;
-  logic       pn = 1'b0;
-  logic       pnb = 1'b0;
-  logic       rst = 1'b1;
-  logic       clk_cmp = 1'b0;
-  logic       drive = 1'b0;
-  real        step_v = 0.01;
-  real        ref_a = 0.4;
-  real        ref_b = 0.4;
-  logic       cmp_a;
-  logic       cmp_b;
-  real        out_v;
-  logic [3:0] code;
-  logic       trim_done;
-  logic       trim_ok;
-
-  dt_ana_model channel (
-    .clk(clk), .pn(pn), .pnb(pnb), .rst(rst), .clk_cmp(clk_cmp), .drive(drive), .step_v(step_v),
-    .code(code), .ref_a(ref_a), .ref_b(ref_b), .cmp_a(cmp_a), .cmp_b(cmp_b), .out_v(out_v)
-  );
 
   // The reset test drives dt_trim's clock and inputs itself, and a swapped bench crosses
   // the latches.
@@ -61,8 +33,6 @@ module dt_logic_tb;
     .clk(clk_trim), .rst_n(rst_n), .trim_start(start_trim), .sym_end(sym_end_trim),
     .cmp_a(cmp_a_trim), .cmp_b(cmp_b_trim), .code(code), .trim_done(trim_done), .trim_ok(trim_ok)
   );
-
-  always #(CHIP / 2) clk = ~clk;
 
   // TALLIES
   int  failures = 0;

@@ -3,47 +3,18 @@
 
 module dt_model_tb;
 
-  localparam int CHIP = 200;            // ns
-  localparam int CHIPS = 130;
-  localparam int SYMBOL_END = 128;
-  localparam int DELAY = 10;            // ns, bench signals lag the clock edge
-  localparam int SEARCH_FRAMES = 8;     // a search that has not ended by then is a failure
+  `include "dt_channel_bench.svh"
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       trim_start = 1'b0;
-  logic       sym_end = 1'b0;
-  logic       pn = 1'b0;
-  logic       pnb = 1'b0;
-  logic       rst = 1'b1;
-  logic       clk_cmp = 1'b0;
-  logic       drive = 1'b0;
-  real        step_v = 0.0;
-  real        ref_a = 0.4;
-  real        ref_b = 0.4;
   logic [3:0] code_trim;
   logic [3:0] code_fixed = 4'd0;
   logic       use_fixed = 1'b0;
-  logic [3:0] code;
-  logic       cmp_a;
-  logic       cmp_b;
-  logic       trim_done;
-  logic       trim_ok;
-  real        out_v;
 
   assign code = use_fixed ? code_fixed : code_trim;
-
-  dt_ana_model channel (
-    .clk(clk), .pn(pn), .pnb(pnb), .rst(rst), .clk_cmp(clk_cmp), .drive(drive), .step_v(step_v),
-    .code(code), .ref_a(ref_a), .ref_b(ref_b), .cmp_a(cmp_a), .cmp_b(cmp_b), .out_v(out_v)
-  );
 
   dt_trim trim (
     .clk(clk), .rst_n(rst_n), .trim_start(trim_start), .sym_end(sym_end), .cmp_a(cmp_a),
     .cmp_b(cmp_b), .code(code_trim), .trim_done(trim_done), .trim_ok(trim_ok)
   );
-
-  always #(CHIP / 2) clk = ~clk;
 
   // FRAME
   // sign is +1 or -1 for the sensor on the main code, 0 for no signal. The references of the

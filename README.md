@@ -115,6 +115,7 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | `make trim STEP=25m` | the model's trimmed code and output at tt for one step from 10m to 40m (a clear error outside it or for a malformed value); the tt parameters are made first if missing |
 | `make trim-seeds` | after `make model` and `make mc`: the trim on the model over 10 to 40 mV in 0.1 mV steps at every corner with each seed's comparator offsets, recorded in `doc/model.rst` |
 | `make agree-ends` | the agree bench at 10 and 40 mV at ss_hot and ff_cold, recorded in `doc/model.rst` |
+| `make drift-symbols` | the drift bench at ss_hot and ff_cold with the channel output at the trimmed code at -20, 27 and 85 C printed beside the gain drift, recorded in `doc/corners.rst` |
 | `make flow` | the stock OpenROAD flow of dt_trim on sky130hd in `build/flow`, with its violations and slack at the slow and fast corners |
 | `make logic-cases` | rewrites the logic bench's parameter sets in `tests/cases/logic/` from `scripts/logic_cases.tcl` |
 | `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
