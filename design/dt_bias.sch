@@ -52,18 +52,17 @@ C {lab_pin.sym} 580 450 0 0 {name=lMO1g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 480 0 0 {name=lMO1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 450 0 0 {name=lMO1b sig_type=std_logic lab=VSS}
 T {OTA bias sink, about 8 uA} 640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=8 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=8 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=lMP3t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 450 0 0 {name=lMP3g sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 480 0 0 {name=lMP3s sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1220 450 0 0 {name=lMP3b sig_type=std_logic lab=VDD}
-T {vcmi branch, 2 x I_b} 1240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MD1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=lMD1t sig_type=std_logic lab=vx}
-C {lab_pin.sym} -20 700 0 0 {name=lMD1g sig_type=std_logic lab=vx}
-C {lab_pin.sym} 20 730 0 0 {name=lMD1s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 700 0 0 {name=lMD1b sig_type=std_logic lab=VSS}
-T {Vgs part of vcmi, 1/1 for the least spread of vcmi over temperature} 40 740 0 0 0.2 0.2 {}
+T {vcmi branch, 4 x I_b} 1240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 700 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=lQ1e sig_type=std_logic lab=vx}
+C {lab_pin.sym} -20 700 0 0 {name=lQ1b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 730 0 0 {name=lQ1c sig_type=std_logic lab=VSS}
+T {Vbe part of vcmi, a substrate PNP, which keeps the NMOS threshold out of vcmi} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=lCXa sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 300 730 0 0 {name=lCXb sig_type=std_logic lab=VSS}
@@ -161,39 +160,39 @@ C {lab_pin.sym} 2040 920 0 0 {name=lRB18p sig_type=std_logic lab=rb17}
 C {lab_pin.sym} 2040 980 0 0 {name=lRB18m sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 950 0 0 {name=lRB18b sig_type=std_logic lab=VSS}
 T {R_b, 18 unit segments of 1.41/6.9, the unit of R_L and R_CS, about 34 kOhm} 0 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1150 0 0 {name=RX1 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1150 0 0 {name=RX1 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1120 0 0 {name=lRX1p sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 0 1180 0 0 {name=lRX1m sig_type=std_logic lab=rx1}
 C {lab_pin.sym} -20 1150 0 0 {name=lRX1b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 1150 0 0 {name=RX2 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 1150 0 0 {name=RX2 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 1120 0 0 {name=lRX2p sig_type=std_logic lab=rx1}
 C {lab_pin.sym} 120 1180 0 0 {name=lRX2m sig_type=std_logic lab=rx2}
 C {lab_pin.sym} 100 1150 0 0 {name=lRX2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=RX3 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=RX3 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 1120 0 0 {name=lRX3p sig_type=std_logic lab=rx2}
 C {lab_pin.sym} 240 1180 0 0 {name=lRX3m sig_type=std_logic lab=rx3}
 C {lab_pin.sym} 220 1150 0 0 {name=lRX3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 1150 0 0 {name=RX4 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 1150 0 0 {name=RX4 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 1120 0 0 {name=lRX4p sig_type=std_logic lab=rx3}
 C {lab_pin.sym} 360 1180 0 0 {name=lRX4m sig_type=std_logic lab=rx4}
 C {lab_pin.sym} 340 1150 0 0 {name=lRX4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 480 1150 0 0 {name=RX5 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 1150 0 0 {name=RX5 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 1120 0 0 {name=lRX5p sig_type=std_logic lab=rx4}
 C {lab_pin.sym} 480 1180 0 0 {name=lRX5m sig_type=std_logic lab=rx5}
 C {lab_pin.sym} 460 1150 0 0 {name=lRX5b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1150 0 0 {name=RX6 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1150 0 0 {name=RX6 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1120 0 0 {name=lRX6p sig_type=std_logic lab=rx5}
 C {lab_pin.sym} 600 1180 0 0 {name=lRX6m sig_type=std_logic lab=rx6}
 C {lab_pin.sym} 580 1150 0 0 {name=lRX6b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 1150 0 0 {name=RX7 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 1150 0 0 {name=RX7 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 1120 0 0 {name=lRX7p sig_type=std_logic lab=rx6}
 C {lab_pin.sym} 720 1180 0 0 {name=lRX7m sig_type=std_logic lab=rx7}
 C {lab_pin.sym} 700 1150 0 0 {name=lRX7b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 840 1150 0 0 {name=RX8 W=1.41 L=63.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1150 0 0 {name=RX8 W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 1120 0 0 {name=lRX8p sig_type=std_logic lab=rx7}
 C {lab_pin.sym} 840 1180 0 0 {name=lRX8m sig_type=std_logic lab=vx}
 C {lab_pin.sym} 820 1150 0 0 {name=lRX8b sig_type=std_logic lab=VSS}
-T {IR part of vcmi, 8 segments, about 118 kOhm} 0 1190 0 0 0.2 0.2 {}
+T {IR part of vcmi, 8 segments, about 76 kOhm} 0 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RO1 W=1.41 L=70.66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1320 0 0 {name=lRO1p sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 0 1380 0 0 {name=lRO1m sig_type=std_logic lab=ro1}
@@ -219,3 +218,84 @@ C {lab_pin.sym} 600 1320 0 0 {name=lRO6p sig_type=std_logic lab=ro5}
 C {lab_pin.sym} 600 1380 0 0 {name=lRO6m sig_type=std_logic lab=vo}
 C {lab_pin.sym} 580 1350 0 0 {name=lRO6b sig_type=std_logic lab=VSS}
 T {IR part of vcmo, 6 segments, about 99 kOhm} 0 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1550 0 0 {name=RY1 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1520 0 0 {name=lRY1p sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 0 1580 0 0 {name=lRY1m sig_type=std_logic lab=ry1}
+C {lab_pin.sym} -20 1550 0 0 {name=lRY1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1550 0 0 {name=RY2 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 1520 0 0 {name=lRY2p sig_type=std_logic lab=ry1}
+C {lab_pin.sym} 120 1580 0 0 {name=lRY2m sig_type=std_logic lab=ry2}
+C {lab_pin.sym} 100 1550 0 0 {name=lRY2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 1550 0 0 {name=RY3 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1520 0 0 {name=lRY3p sig_type=std_logic lab=ry2}
+C {lab_pin.sym} 240 1580 0 0 {name=lRY3m sig_type=std_logic lab=ry3}
+C {lab_pin.sym} 220 1550 0 0 {name=lRY3b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 1550 0 0 {name=RY4 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1520 0 0 {name=lRY4p sig_type=std_logic lab=ry3}
+C {lab_pin.sym} 360 1580 0 0 {name=lRY4m sig_type=std_logic lab=ry4}
+C {lab_pin.sym} 340 1550 0 0 {name=lRY4b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 1550 0 0 {name=RY5 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1520 0 0 {name=lRY5p sig_type=std_logic lab=ry4}
+C {lab_pin.sym} 480 1580 0 0 {name=lRY5m sig_type=std_logic lab=ry5}
+C {lab_pin.sym} 460 1550 0 0 {name=lRY5b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1550 0 0 {name=RY6 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1520 0 0 {name=lRY6p sig_type=std_logic lab=ry5}
+C {lab_pin.sym} 600 1580 0 0 {name=lRY6m sig_type=std_logic lab=ry6}
+C {lab_pin.sym} 580 1550 0 0 {name=lRY6b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 1550 0 0 {name=RY7 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 720 1520 0 0 {name=lRY7p sig_type=std_logic lab=ry6}
+C {lab_pin.sym} 720 1580 0 0 {name=lRY7m sig_type=std_logic lab=ry7}
+C {lab_pin.sym} 700 1550 0 0 {name=lRY7b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 1550 0 0 {name=RY8 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1520 0 0 {name=lRY8p sig_type=std_logic lab=ry7}
+C {lab_pin.sym} 840 1580 0 0 {name=lRY8m sig_type=std_logic lab=ry8}
+C {lab_pin.sym} 820 1550 0 0 {name=lRY8b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1550 0 0 {name=RY9 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1520 0 0 {name=lRY9p sig_type=std_logic lab=ry8}
+C {lab_pin.sym} 960 1580 0 0 {name=lRY9m sig_type=std_logic lab=ry9}
+C {lab_pin.sym} 940 1550 0 0 {name=lRY9b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1080 1550 0 0 {name=RY10 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 1520 0 0 {name=lRY10p sig_type=std_logic lab=ry9}
+C {lab_pin.sym} 1080 1580 0 0 {name=lRY10m sig_type=std_logic lab=ry10}
+C {lab_pin.sym} 1060 1550 0 0 {name=lRY10b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 1550 0 0 {name=RY11 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1520 0 0 {name=lRY11p sig_type=std_logic lab=ry10}
+C {lab_pin.sym} 1200 1580 0 0 {name=lRY11m sig_type=std_logic lab=ry11}
+C {lab_pin.sym} 1180 1550 0 0 {name=lRY11b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1320 1550 0 0 {name=RY12 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 1520 0 0 {name=lRY12p sig_type=std_logic lab=ry11}
+C {lab_pin.sym} 1320 1580 0 0 {name=lRY12m sig_type=std_logic lab=ry12}
+C {lab_pin.sym} 1300 1550 0 0 {name=lRY12b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1440 1550 0 0 {name=RY13 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 1520 0 0 {name=lRY13p sig_type=std_logic lab=ry12}
+C {lab_pin.sym} 1440 1580 0 0 {name=lRY13m sig_type=std_logic lab=ry13}
+C {lab_pin.sym} 1420 1550 0 0 {name=lRY13b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1560 1550 0 0 {name=RY14 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 1520 0 0 {name=lRY14p sig_type=std_logic lab=ry13}
+C {lab_pin.sym} 1560 1580 0 0 {name=lRY14m sig_type=std_logic lab=ry14}
+C {lab_pin.sym} 1540 1550 0 0 {name=lRY14b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 1550 0 0 {name=RY15 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1520 0 0 {name=lRY15p sig_type=std_logic lab=ry14}
+C {lab_pin.sym} 1680 1580 0 0 {name=lRY15m sig_type=std_logic lab=ry15}
+C {lab_pin.sym} 1660 1550 0 0 {name=lRY15b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 1550 0 0 {name=RY16 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1520 0 0 {name=lRY16p sig_type=std_logic lab=ry15}
+C {lab_pin.sym} 1800 1580 0 0 {name=lRY16m sig_type=std_logic lab=ry16}
+C {lab_pin.sym} 1780 1550 0 0 {name=lRY16b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1920 1550 0 0 {name=RY17 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1520 0 0 {name=lRY17p sig_type=std_logic lab=ry16}
+C {lab_pin.sym} 1920 1580 0 0 {name=lRY17m sig_type=std_logic lab=ry17}
+C {lab_pin.sym} 1900 1550 0 0 {name=lRY17b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2040 1550 0 0 {name=RY18 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 1520 0 0 {name=lRY18p sig_type=std_logic lab=ry17}
+C {lab_pin.sym} 2040 1580 0 0 {name=lRY18m sig_type=std_logic lab=ry18}
+C {lab_pin.sym} 2020 1550 0 0 {name=lRY18b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2160 1550 0 0 {name=RY19 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 1520 0 0 {name=lRY19p sig_type=std_logic lab=ry18}
+C {lab_pin.sym} 2160 1580 0 0 {name=lRY19m sig_type=std_logic lab=ry19}
+C {lab_pin.sym} 2140 1550 0 0 {name=lRY19b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 1550 0 0 {name=RY20 W=0.69 L=66.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2280 1520 0 0 {name=lRY20p sig_type=std_logic lab=ry19}
+C {lab_pin.sym} 2280 1580 0 0 {name=lRY20m sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 1550 0 0 {name=lRY20b sig_type=std_logic lab=VSS}
+T {vcmi to VSS, 20 segments, about 0.63 MOhm. With RX it divides the Vbe and IR sum, which is flat over temperature near 1.29 V, down to vcmi.} 0 1590 0 0 0.2 0.2 {}

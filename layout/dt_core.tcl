@@ -54,7 +54,11 @@ proc unit {kind args} {
                 set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
                 magic::gencell sky130::$device probe w $w l $l nf $nf guard 0 topc 1 botc 0
             }
-            r { magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 probe w 1.41 l [lindex $args 0] nx 1 guard 0 }
+            r {
+                lassign $args w l
+                magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} $w] probe w $w l $l nx 1 guard 0
+            }
+            q { magic::gencell sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68 probe }
             c { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w [lindex $args 0] l [lindex $args 0] }
         }
         set ::units($key) [instance list celldef probe]
@@ -71,15 +75,25 @@ proc place {cell name x y} {
 }
 
 # ELEMENTS
-# {n|p NAME W L NF GATE STRIPES} with the stripes' nets from the left, or {r NAME L TOP BOTTOM}.
-# A MOS dummy has the gate "-" and is tied on met1 to its first stripe's net. The row line y is
-# a MOS's diffusion top or a resistor's body centre; stubs are {x from net}.
+# {n|p NAME W L NF GATE STRIPES} with the stripes' nets from the left, {r NAME W L TOP BOTTOM}
+# or {q NAME EMITTER BASE}. A MOS dummy has the gate "-" and is tied on met1 to its first stripe's
+# net. The row line y is a MOS's diffusion top, a resistor's body centre or a PNP's top edge;
+# stubs are {x from net}.
 proc shape {element x y} {
+    if {[lindex $element 0] eq "q"} {
+        lassign $element kind name emitter base
+        set centre [expr {$x + 1.99}]          ;# the kit's fixed 3.98 um cell, emitter in the middle
+        set contact [expr {$y - 3.6}]          ;# on the collector ring's bottom side
+        return [dict create width 3.98 origin [list $x [expr {$y - 3.98}]] \
+                    top $y bottom [expr {$y - 3.98}] contact [list $centre $contact] \
+                    up [list [list $centre [expr {$y - 1.99}] $emitter]] \
+                    down [list [list $centre [expr {$contact + 0.145}] $base]]]
+    }
     if {[lindex $element 0] eq "r"} {
-        lassign $element kind name l top bottom
+        lassign $element kind name w l top bottom
         set body [expr {($l - 0.16) / 2.0}]   ;# the generator draws the body 0.16 um short
-        set centre [expr {$x + 0.705}]         ;# contact heads 2.13 um long
-        return [dict create width 1.41 origin [list $centre $y] \
+        set centre [expr {$x + $w / 2.0}]      ;# contact heads 2.13 um long
+        return [dict create width $w origin [list $centre $y] \
                     top [expr {$y + $body + 2.13}] bottom [expr {$y - $body - 2.13}] \
                     up [list [list $centre [expr {$y + $body + 1.5}] $top]] \
                     down [list [list $centre [expr {$y - $body - 1.5}] $bottom]]]
@@ -147,7 +161,17 @@ proc row {x top spacing exit elements} {
         set geometry [shape $element $left $y]
         lassign [dict get $geometry origin] origin_x origin_y
         if {[lindex $element 0] eq "r"} {
-            place [unit r [lindex $element 2]] [lindex $element 1] $origin_x $origin_y
+            place [unit r {*}[lrange $element 2 3]] [lindex $element 1] $origin_x $origin_y
+            continue
+        }
+        if {[lindex $element 0] eq "q"} {
+            place [unit q] [lindex $element 1] $origin_x $origin_y
+            lassign [dict get $geometry contact] contact_x contact_y
+            square mcon $contact_x $contact_y 0.085
+
+            # The cell brings its base and collector rings out on li only. A strip of li ties
+            # the base ring to the collector ring, so the base leaves through the collector's contact.
+            rect li [expr {$contact_x - 0.25}] $contact_y [expr {$contact_x + 0.25}] [expr {$contact_y + 0.62}]
             continue
         }
         lassign $element kind name w l nf gate
@@ -223,7 +247,7 @@ proc pattern {pattern legend} {
 
 # Series strings, each through its letter's segments from left to right, with both ends on the
 # side the string names
-proc resistors {prefix pattern length strings} {
+proc resistors {prefix pattern width length strings} {
     set letters [split [string map {" " ""} $pattern] ""]
     set total [dict create]
     foreach letter $letters { dict incr total $letter }
@@ -234,16 +258,16 @@ proc resistors {prefix pattern length strings} {
         set k [dict get $count $letter]
         set name ${prefix}_$letter$k
         if {$letter eq "D"} {
-            lappend elements [list r $name $length VSS VSS]
+            lappend elements [list r $name $width $length VSS VSS]
             continue
         }
         lassign [dict get $strings $letter] first last side
         set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
         set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
         if {($k % 2 == 1) == ($side eq "top")} {
-            lappend elements [list r $name $length $before $after]
+            lappend elements [list r $name $width $length $before $after]
         } else {
-            lappend elements [list r $name $length $after $before]
+            lappend elements [list r $name $width $length $after $before]
         }
     }
     return $elements
@@ -320,7 +344,8 @@ proc hop {x bus level} {
 
 # PMOS MIRRORS
 # The sink's unity mirror MPA, MPB (A, B) and the bias mirror MP1 to MP4 (1 to 4) with the
-# start-up pull-up MS1 (S), below the VDD rail. Dummies are single 8/4 fingers.
+# start-up pull-up MS1 (S), below the VDD rail. The four fingers of MP3 sit in pairs either side
+# of the diode MP2. Dummies are single 8/4 fingers.
 set legend {
     D {pd p 8 4 1 - {VDD VDD}}
     A {mpa p 8 4 8 sum {VDD sum VDD sum VDD sum VDD sum VDD}}
@@ -334,7 +359,7 @@ set legend {
 set top 0.0
 block_begin 2.0 $top
 set next [row 2.0 $top 0.42 right [pattern "D A B D" $legend]]
-set next [row 2.0 $next 0.42 right [pattern "D 3 1 2 4 3 D S" $legend]]
+set next [row 2.0 $next 0.42 right [pattern "D 3 3 1 2 4 3 3 D S" $legend]]
 set top [block_end $next p]
 set mirror_box $::block_box
 
@@ -373,7 +398,8 @@ set top [block_end $next n]
 set array_box $::block_box
 
 # SWITCHES, START-UP AND DIODES
-# The sink's drain switches, the start-up kick MS2 and sense MS3, and the Vgs diodes MD1, MD2.
+# The sink's drain switches, the start-up kick MS2 and sense MS3, the substrate PNP Q1 and the Vgs
+# diode MD2.
 set elements {
     {n msw0 1 0.15 1 code0 {d1 sum}}
     {n msw1 1 0.15 1 code1 {d2 sum}}
@@ -382,7 +408,7 @@ set elements {
     {n ms2 1 1 1 st {VSS pgate}}
     {n ms3_1 4 2 1 nbias {VSS st}}
     {n ms3_2 4 2 1 nbias {VSS st}}
-    {n md1 1 1 1 vx {VSS vx}}
+    {q q1 vx VSS}
     {n md2 1 2 1 vo {VSS vo}}
 }
 block_begin 2.0 $top
@@ -399,7 +425,7 @@ set strings {
     B {rs VSS bottom}
 }
 block_begin 2.0 $top
-set next [row 2.0 $top 0.48 right [resistors ra "D BCBPBNBCBBCBNBPBC CBPBNBCBBCBNBPBCB D" 6.9 $strings]]
+set next [row 2.0 $top 0.48 right [resistors ra "D BCBPBNBCBBCBNBPBC CBPBNBCBBCBNBPBCB D" 1.41 6.9 $strings]]
 set top [block_end $next r]
 
 # BOOST DIODE AND TAILS
@@ -452,14 +478,17 @@ set top [block_end $next p]
 set edge [expr {[lindex $::block_box 1] - 0.4}]
 
 # VCMI AND VCMO RESISTORS
-# RX (8 segments of 1.41/63.0) and RO (6 of 1.41/70.66) right of the bus, between dummies.
+# RX (8 segments of 1.41/40.0) and RO (6 of 1.41/70.66) side by side in one row right of the bus,
+# and RY (20 of 0.69/66.0) in a row below them. Each string lies between its own dummies.
 set pitch 0.8             ;# room for the met3 pads of the met4 hops
 set side_x [expr {[column VDD] + 3.5}]
+set elements [concat [resistors rx "D XXXXXXXX D" 1.41 40.0 {X {vcmi vx top}}] \
+                  [resistors ro "D OOOOOO D" 1.41 70.66 {O {vcmo vo top}}]]
 block_begin $side_x 0.0
-set next [row $side_x 0.0 0.48 left [resistors rx "D XXXXXXXX D" 63.0 {X {vcmi vx top}}]]
+set next [row $side_x 0.0 0.48 left $elements]
 set next [block_end $next r]
 block_begin $side_x $next
-set next [row $side_x $next 0.48 left [resistors ro "D OOOOOO D" 70.66 {O {vcmo vo top}}]]
+set next [row $side_x $next 0.48 left [resistors ry "D YYYYYYYYYYYYYYYYYYYY D" 0.69 66.0 {Y {vcmi VSS top}}]]
 block_end $next r
 
 # VCMI CAPACITOR
