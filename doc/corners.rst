@@ -231,17 +231,151 @@ diode grown to 12 fingers (commit 82fca82, dt_core extracted, the other blocks s
   fs_hot and 0.361 and -0.360 V at ff_hot_low, wrong code 0.043 and 0.045 V, no signal under
   0.00002 V. Every channel row is met there.
 
-What failed
-~~~~~~~~~~~
+What failed, and the second round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- vcmi leaves 1.1 to 1.2 V at four crossings (1.066 V at sf_cold and ff_cold_rc_high, 1.237 V at
-  fs_hot and 1.253 V at ss_hot_rc_low). Its IR part is the beta multiplier's current through a
-  resistor, which runs in moderate inversion and so moves with beta R across the crossed passives.
-  Listed in ``signoff/pending``.
-- The first gain step reaches 1.351 at fs_hot and 1.317 at ff_hot_low, against the own row's 1.30.
-  Fast NMOS put the boost and the pairs deepest in weak inversion at the lowest codes. Listed in
-  ``signoff/pending``. The channel still trims to 0.347 V at fs_hot and 0.361 V at ff_hot_low.
-- G(0) at sf_hot (0.406) and the comparator at the fs corners were mended, as above.
+After the reruns above two crossed misses stood:
+
+- vcmi left 1.1 to 1.2 V at four crossings (1.066 V at sf_cold and ff_cold_rc_high, 1.237 V at
+  fs_hot and 1.253 V at ss_hot_rc_low). The first reading blamed the beta multiplier's beta R.
+- The first gain step reached 1.351 at fs_hot and 1.317 at ff_hot_low, against the own row's 1.30,
+  after the boost diode had already grown to 12 fingers. The first reading blamed fast NMOS at the
+  lowest codes.
+
+Operating points at the crossings (schematic) showed both readings wrong; the design failures give
+the detail. The IR part of vcmi is nearly PTAT and the same at every process, and the spread comes
+from the NMOS threshold in the diode's Vgs and from temperature. The first step comes from the mixer:
+at the kit's fs corner the off low-threshold PMOS of the crossed gates conducts about 9 uS when the
+VGA's outputs sit within 50 mV of VDD, at code 0. These attempts followed, on the schematic. The vcmi
+attempts ran bias_temp at the four locked and eight crossed corners, with vga_dc, loop and startup at
+the locked ones; the step attempts ran vga_dc at the locked corners and at fs_hot, ff_hot_low, sf_hot
+and fs_cold, and bias_temp at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result (schematic)
+   * - vcmi 2
+     - MD1 replaced by a substrate PNP (pnp_05v5_W0p68L0p68), RX at 1.41/61
+     - vcmi 1.118 to 1.187 V, met, the spread now set by temperature the other way
+   * - vcmi 3
+     - the PNP, MP3 at four units, RX at 1.41/40 and a divider RY of twenty 0.69/66 segments to VSS
+     - vcmi 1.135 to 1.167 V, met; dt_bias draws 19.2 uA at tt (15.9 uA before)
+   * - step 2
+     - a 2/4 NMOS bleed of 24 units from each VGA output, gate nbias
+     - largest step at most 1.291, met, but 20 uA more and the tail row at 108.4 uA against 110
+   * - step 3
+     - mixer PMOS at standard threshold 30/0.35, lvt NMOS widened from 8 to 18 um
+     - largest step at most 1.288, met, VGA bandwidth at ss_hot 60.5 MHz against 80.0 MHz
+
+Attempts vcmi 3 and step 3 were kept. dt_core was redrawn with the four MP3 fingers, the PNP and the
+RY row (dt_core.toml: SIGNOFF PASS, 108 devices, 26804 um2 against 24151 um2); the mixer is not part
+of the drawing. ``make crossed`` on commit cf7cc0a then gave, dt_core extracted and the other blocks
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - G(0)
+     - G(15)
+     - largest adjacent ratio
+     - VGA bandwidth, MHz
+     - vcmi, V
+     - tail current, uA
+   * - ff_hot_low
+     - 0.369
+     - 2.352
+     - 1.284
+     - 59.1
+     - 1.143
+     - 97.0
+   * - ss_cold_high
+     - 0.340
+     - 2.308
+     - 1.282
+     - 60.9
+     - 1.158
+     - 82.0
+   * - sf_cold
+     - 0.332
+     - 2.312
+     - 1.284
+     - 62.2
+     - 1.147
+     - 80.8
+   * - sf_hot
+     - 0.379
+     - 2.345
+     - 1.280
+     - 58.4
+     - 1.151
+     - 98.4
+   * - fs_cold
+     - 0.329
+     - 2.292
+     - 1.285
+     - 61.3
+     - 1.151
+     - 79.7
+   * - fs_hot
+     - 0.374
+     - 2.311
+     - 1.280
+     - 57.6
+     - 1.155
+     - 95.4
+   * - ss_hot_rc_low
+     - 0.350
+     - 1.990
+     - 1.266
+     - 68.0
+     - 1.162
+     - 98.1
+   * - ff_cold_rc_high
+     - 0.360
+     - 2.681
+     - 1.295
+     - 54.3
+     - 1.149
+     - 81.4
+
+Every row of those benches is met at the eight crossings: the phase margins are at least 69.8 and
+76.1 deg, the OTA gain at least 108.7 dB, the start-up ratios 1.00, and the comparator's threshold
+error and decision time at most 2.05 mV and 5.01 ns, all at ss_hot_rc_low. The largest step is the
+first at every crossing, and the least margin is 1.295 at ff_cold_rc_high, where high resistors raise
+every gain. The channel deck at fs_hot and ss_hot_rc_low (same run) settled on codes 4 2 3 3 3 and
+4 2 3 2 2 with trim_ok high, symbols of 0.375 and -0.374 V and of 0.381 and -0.381 V, the wrong
+code at 0.047 and 0.048 V and no signal under 0.00004 V, so every channel row is met there too. At
+the four locked corners the whole run of cf7cc0a holds every row (README).
+
+Channel output over temperature
+-------------------------------
+
+The drift rows hold the VGA's gain at the code trimmed at 27 C. The channel's output drifts less,
+because R_int C_int and the resistor loads move with it. ``make drift-symbols`` on commit cf7cc0a
+(dt_core extracted) ran one positive symbol at that code at -20, 27 and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - gain drift, -20 and 85 C
+     - symbol at 27 C
+     - symbol drift, -20 and 85 C
+   * - ss_hot
+     - 5
+     - -4.7%, +5.7%
+     - 0.398 V
+     - -2.6%, +2.3%
+   * - ff_cold
+     - 1
+     - -5.7%, +6.3%
+     - 0.327 V
+     - -3.7%, +2.6%
 
 CI time
 -------
@@ -269,6 +403,11 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 231 min (229.1 user, 2.2 system)
      - channel 31%, mc (20 seeds) 20%, drift 11%, trim 10%, nosig (20 seeds) 8%; the faults took
        7 min 15 s after the rows, most of it the trim bench again at four corners
+   * - ``make signoff`` on commit cf7cc0a (steps of 20 ns, drift's symbols left out, the mixer and
+       dt_bias changes), 8 cores, both configurations
+     - 15 min 13 s
+     - not taken (85 minutes of single-thread jobs)
+     - channel 33%, mc 24%, trim 8%, drift 8%, nosig 8%, sa 7%; the faults took 196 s
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
@@ -282,3 +421,17 @@ The run of 9dcfaa3 missed the 30-minute aim by 9 minutes. Its CPU time alone nee
 cores, and two waits added the rest: drift (13 min a corner, the longest single job) was started only
 after the channel runs, 18 minutes in, and the faults ran after the rows, four trim runs on four
 cores for most of their 7 minutes, while 106 core-minutes of the run stood idle.
+
+We then cut the work rather than reorder it, because sign-off starts the benches in the order of the
+locked rows:
+
+- Every long transient takes steps of at most 20 ns, ten a chip, where it took 4 or 8 ns. At tt, in
+  design runs on commit 97115d7, the channel deck gave every figure the same to 0.01 mV with 10, 20
+  and 40 ns (462, 433 and 418 s of analysis), the trim bench's block runs gave the model's parameters the same to 0.01%, and the
+  offset deck moved V_os and the no-signal output by 0.1 to 0.2% against 8 ns at seeds 1 and 2.
+- drift's three channel symbols at -20, 27 and 85 C, a figure that no row holds, run only with
+  ``make drift-symbols``.
+
+``make signoff`` on commit cf7cc0a then took 15 min 13 s for both configurations (dawn_trim 647 s of
+rows and 196 s of faults, dt_core 24 s). Its jobs added up to 85 minutes on one thread each: channel
+33%, mc 24%, trim, drift, nosig and sa 7 to 8% each. drift again ended last, 634 s in.

@@ -76,9 +76,11 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - Towards ss_hot the VGA output CM falls to VDD - 0.7 V, where a PMOS-only switch grows 1.5 to
        2.3 times past its R_on budget.
      - minor
-     - Transmission gates of low-threshold devices, sized for VDD - 0.8 V to VDD at every corner.
+     - Transmission gates sized for VDD - 0.8 V to VDD at every corner: lvt NMOS 18/0.15, and
+       standard-threshold PMOS 30/0.35, because an off lvt PMOS leaked enough at the kit's fs corner
+       to load the VGA at its lowest codes (design failures).
      - vga_dc prints ron_lo and ron_hi at every corner; vga_ac at ss_hot with the mixer load; the
-       channel rows at ss_hot.
+       channel rows at ss_hot; vga_dc at the crossed corners (doc/corners.rst).
    * - DR9
      - With an adjacent gain ratio of 1.44 a 40 mV step gives 0.29 V at code 0, and a -10 mV offset
        on comparator b keeps it there.
@@ -129,7 +131,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        flow could take 30 to 35 minutes of CI.
      - serious
      - Each mismatch bench runs under a minute a seed (13 to 40 s), the transistor no-signal row
-       runs at code 15 with no trim, faults aim at short benches, and the CI wall and CPU time are
+       runs at code 15 with no trim, faults aim at short benches, long transients take steps of at
+       most 20 ns, drift's channel symbols are a make target, and the CI wall and CPU time are
        recorded at each landing.
      - The CI time of each landing in doc/corners.rst.
    * - DR14

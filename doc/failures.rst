@@ -239,3 +239,37 @@ eta above one
   carries no signal, as after chip 127 of a symbol, with the mixer passing from reset on and the
   pattern starting on chip 5; g referred to the voltage measured at the integrator's input pins.
   eta is now 0.996 to 1.007 at codes 0 and 15 over the four corners (trim bench).
+
+First gain step at the fs corners from a leaking mixer switch
+-------------------------------------------------------------
+
+- Seen: at the crossed corners fs_hot and ff_hot_low the first step G(1)/G(0) was 1.351 and 1.317
+  (vga_dc, dt_core extracted), against 1.30. Growing the boost diode did not help.
+- Cause: at code 0 the VGA's outputs sit within 50 mV of VDD, and at the kit's fs corner the
+  low-threshold PMOS of the mixer reads a threshold of 0.07 to 0.14 V at 85 C. Each off PMOS of the
+  crossed gates then conducted 8.7 uS at code 0 and 6.4 uS at code 1, which shunts R_L at the lowest
+  codes and pulls G(0) down more than G(1). The tail and the pairs' transconductance still stepped by
+  1.30 and 1.28 there, as at tt (operating points, schematic). A 10 uA ideal bleed on each output,
+  which keeps the PMOS off, gave 1.296 and 1.289.
+- Fix: standard-threshold PMOS (pfet_01v8 30/0.35) in the mixer, and the lvt NMOS widened from 8 to
+  18 um so that it alone keeps R_on under 1 kOhm at VDD - 0.8 V. The first step is 1.280 at fs_hot
+  and 1.284 at ff_hot_low (vga_dc, dt_core extracted). The price is the VGA's bandwidth into the
+  mixer, 50 MHz at ss_hot against 63 MHz before (vga_ac), and more gate charge at each chip edge.
+
+vcmi out of its range at the crossed corners
+--------------------------------------------
+
+- Seen: vcmi read 1.066 V at sf_cold and ff_cold_rc_high and 1.237 and 1.253 V at fs_hot and
+  ss_hot_rc_low (bias_temp, dt_core extracted), against 1.1 to 1.2 V.
+- Cause: the IR part is close to PTAT, because MN1 runs near weak inversion (0.047 to 0.050 V across
+  R_b at -20 C and 0.064 to 0.067 V at 85 C at every process), so it moves little with the passives.
+  It rises about 120 mV from -20 to 85 C while the Vgs of the 1/1 diode falls only 24 mV, and that Vgs
+  carries the NMOS threshold skew, 0.730 V at sf_cold against 0.802 V at fs_cold (operating points,
+  schematic).
+- Fix: the diode is a substrate PNP (pnp_05v5_W0p68L0p68), whose Vbe carries no MOS threshold and
+  falls about 1.5 mV/K. With MP3 at four units, RX at eight 1.41/40 segments and a divider RY of
+  twenty 0.69/66 segments from vcmi to VSS, the sum of Vbe and the IR part sits near its own zero
+  temperature coefficient at about 1.29 V and RY divides it down to vcmi. A PNP alone (RX at
+  1.41/61, no divider) gave 1.118 to 1.187 V over the twelve corners with the spread now set by
+  temperature the other way. vcmi is now 1.134 to 1.166 V over the four locked and eight crossed
+  corners (bias_temp, dt_core extracted), and dt_bias draws 19.2 uA at tt against 15.9 uA before.

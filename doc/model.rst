@@ -91,22 +91,22 @@ Target                 What it does
 Results
 -------
 
-The figures below come from the whole ``signoff run`` of ``signoff/dawn_trim.toml`` started at
-04:57 UTC on 2026-12-20 (report 05:41 UTC, SIGNOFF PASS) on the tree of commit 16c35b0, and from the
-design runs named with them. Every figure is the model's, on parameters from block runs of the
-extracted dt_core with dt_mixer, dt_integ and dt_sa as schematics; the agree figures set the model
-against one symbol on those transistors.
+The figures below come from the whole ``signoff run`` of ``signoff/dawn_trim.toml`` that ``make
+signoff`` started at 10:03 UTC on 2026-12-20 on commit cf7cc0a (SIGNOFF PASS), and from the design
+runs named with them, on the same commit. Every figure is the model's, on parameters from block runs
+of the extracted dt_core with dt_mixer, dt_integ and dt_sa as schematics; the agree figures set the
+model against one symbol on those transistors.
 
 Parameters from the trim bench's block runs:
 
 =========================  ========  ========  ========  ========
 Parameter                  tt        ss_hot    ss_cold   ff_cold
 =========================  ========  ========  ========  ========
-A = 128 g                  44.77     34.26     36.04     60.23
-leak over a symbol         -0.03%    +0.79%    -0.04%    -0.01%
-swing (differential)       1.30 V    0.98 V    1.05 V    1.66 V
-eta at code 0 and 15       1.005,    1.002,    1.005,    1.007,
-                           1.003     0.996     1.002     1.005
+A = 128 g                  44.77     34.16     36.04     60.23
+leak over a symbol         -0.03%    -0.04%    -0.05%    -0.02%
+swing (differential)       1.30 V    0.99 V    1.04 V    1.65 V
+eta at code 0 and 15       1.005,    1.004,    1.005,    1.007,
+                           1.001     0.999     1.000     1.002
 =========================  ========  ========  ========  ========
 
 Trim over 10 to 40 mV in 1 mV steps (trim bench, rows trim_low, trim_high and trim_symbols):
@@ -114,10 +114,10 @@ Trim over 10 to 40 mV in 1 mV steps (trim bench, rows trim_low, trim_high and tr
 =========  ==================  ==================  =======
 Corner     least output        largest output      symbols
 =========  ==================  ==================  =======
-tt         0.3149 V at 40 mV   0.3943 V at 11 mV   5
-ss_hot     0.3254 V at 40 mV   0.3984 V at 12 mV   5
-ss_cold    0.3359 V at 36 mV   0.3972 V at 14 mV   5
-ff_cold    0.3117 V at 31 mV   0.4014 V at 40 mV   5
+tt         0.3154 V at 40 mV   0.3942 V at 11 mV   5
+ss_hot     0.3260 V at 40 mV   0.3977 V at 21 mV   5
+ss_cold    0.3371 V at 36 mV   0.3981 V at 14 mV   5
+ff_cold    0.3143 V at 31 mV   0.4047 V at 40 mV   5
 =========  ==================  ==================  =======
 
 Every step ended with trim_ok high.
@@ -128,33 +128,35 @@ on the transistors:
 =======  ========  ====  ==========  ===========  ==========
 Corner   step      code  model       transistors  difference
 =======  ========  ====  ==========  ===========  ==========
-tt       24.60 mV  3     0.3715 V    0.3683 V     3.25 mV
-ss_hot   9.94 mV   14    0.3775 V    0.3790 V     1.44 mV
-ff_cold  9.90 mV   8     0.3775 V    0.3741 V     3.37 mV
-ss_hot   39.30 mV  1     0.3197 V    0.3200 V     0.27 mV
-ff_cold  38.71 mV  0     0.3885 V    0.3851 V     3.43 mV
+tt       24.60 mV  3     0.3718 V    0.3686 V     3.24 mV
+ss_hot   9.94 mV   14    0.3791 V    0.3761 V     3.03 mV
+ff_cold  9.91 mV   8     0.3796 V    0.3762 V     3.43 mV
+ss_hot   39.30 mV  1     0.3203 V    0.3177 V     2.58 mV
+ff_cold  38.71 mV  0     0.3918 V    0.3886 V     3.16 mV
 =======  ========  ====  ==========  ===========  ==========
 
 The tt row is the agree bench of the whole run (row model_agreement); the others are ``make
-agree-ends``, started at 05:44 UTC on the same tree.
+agree-ends``, started at 10:33 UTC.
 
 No signal over 20 seeds at tt (mc bench of the whole run, row no_signal_mismatch): the model's
-output at code 15 was at most 0.0172 V (seed 3), against 0.0305 V on transistors in the nosig bench
-(seed 15, row no_signal_transistors_mismatch). The two decks draw different devices at the same seed
+output at code 15 was at most 0.0299 V (seed 14), against 0.0293 V on transistors in the nosig bench
+(seed 5, row no_signal_transistors_mismatch). The two decks draw different devices at the same seed
 (DR15), so only their spreads compare.
 
-Trim with each seed's comparator offsets (DR12, ``make trim-seeds`` on the folders of the same whole
-run, 80 corner and seed pairs, steps of 0.1 mV from 10 to 40 mV): no step ended outside 0.3 to 0.5
-V and no trim failed.
+Trim with each seed's comparator offsets (DR12, ``tclsh scripts/trim_seeds.tcl`` on the folders of
+the same whole run, as ``make trim-seeds`` does on those of ``make model`` and ``make mc``; 80
+corner and seed pairs, steps of 0.1 mV from 10 to 40 mV): no step ended outside 0.3 to 0.5 V and no
+trim failed.
 
 =========  ===============================  ===============================
 Corner     least output                     largest output
 =========  ===============================  ===============================
-tt         0.3086 V, seed 1, 39.2 mV        0.4008 V, seed 15, 19.4 mV
-ss_hot     0.3189 V, seed 1, 39.2 mV        0.4005 V, seed 3, 21.2 mV
-ss_cold    0.3257 V, seed 1, 34.9 mV        0.4010 V, seed 15, 22.1 mV
-ff_cold    0.3087 V, seed 1, 30.7 mV        0.4014 V, seed 1, 40.0 mV
+tt         0.3091 V, seed 1, 39.2 mV        0.4008 V, seed 3, 39.7 mV
+ss_hot     0.3195 V, seed 1, 39.2 mV        0.4009 V, seed 3, 39.7 mV
+ss_cold    0.3260 V, seed 1, 34.8 mV        0.4009 V, seed 15, 14.1 mV
+ff_cold    0.3092 V, seed 1, 30.5 mV        0.4047 V, seed 1, 40.0 mV
 =========  ===============================  ===============================
 
-The least outputs sit 8.6 mV above 0.3 V at tt and ff_cold, both at seed 1, whose comparator a
-decides 5.1 mV below its 0.4 V reference (mc bench), so that the SAR stops at a lower output.
+The least outputs sit 9.1 mV above 0.3 V at tt and 9.2 mV at ff_cold, both at seed 1, whose
+comparator a decides 5.1 mV below its 0.4 V reference (mc bench), so that the SAR stops at a lower
+output.

@@ -32,7 +32,8 @@ high-resistance poly segment.
 
 dt_core (bias, sink and VGA) is drawn: `layout/dt_core.tcl` places the kit's device generators in
 Magic, with one common-centroid array for the reference and the sink, one interdigitated row for the
-boost diode and the tails, the VGA pairs centred between dummies and one interleaved resistor array.
+boost diode and the tails, the VGA pairs centred between dummies, one interleaved resistor array and
+a substrate PNP whose Vbe sets vcmi.
 The picture below is drawn by `make layout-png` (Magic under Xvfb, from `layout/plot.tcl`), a
 generated file committed with its generator; no GDS is committed.
 
@@ -41,34 +42,34 @@ generated file committed with its generator; no GDS is committed.
 ## Results
 
 The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
-`signoff/dt_core.toml` that `make test` ran in `.ci/run` on a clean clone of commit 9dcfaa3 (both
-SIGNOFF PASS; 49 of 49 rows met and 3 of 3 planted faults caught in the first, and the layout fault in
-the second), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and
-ff_cold (1.98 V, -20 C). In every bench dt_core is its extracted layout (capacitance only); dt_mixer,
-dt_integ and dt_sa are schematics with estimated wire loads between the blocks. Model figures come from
-the real-number model on parameters from block runs of the same netlists (`doc/model.rst`). The
-datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last whole run.
+`signoff/dt_core.toml` that `make signoff` ran on commit cf7cc0a (both SIGNOFF PASS; 49 of 49 rows met
+and 3 of 3 planted faults caught in the first, and the layout fault in the second), at the corners tt
+(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). In every
+bench dt_core is its extracted layout (capacitance only); dt_mixer, dt_integ and dt_sa are schematics
+with estimated wire loads between the blocks. Model figures come from the real-number model on
+parameters from block runs of the same netlists (`doc/model.rst`). The datasheet, `doc/datasheet.rst`,
+is written by `make datasheet` from the last whole run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| VGA gain at code 0 | at most 0.40 | 0.359 | ss_hot | extracted dt_core, vga_dc |
-| VGA gain at code 15 | at least 1.9 | 2.209 | ss_cold | extracted dt_core, vga_dc |
-| least gain step | at least 0 | 0.087 | ss_cold | extracted dt_core, vga_dc |
-| linearity G, least and largest | 0.5 to 1.5 | 1.006, 1.170 | ss_hot, ff_cold | extracted dt_core, vga_dc |
-| VGA bandwidth at code 15 | at least 20 MHz | 63.0 MHz | ss_hot | extracted dt_core, vga_ac |
-| smaller signed symbol, 25 mV step | at least 0.3 V | 0.368 V at tt, 0.329 V over all corners | tt, ff_cold | extracted dt_core, channel |
+| VGA gain at code 0 | at most 0.40 | 0.357 | ss_hot | extracted dt_core, vga_dc |
+| VGA gain at code 15 | at least 1.9 | 2.217 | ss_cold | extracted dt_core, vga_dc |
+| least gain step | at least 0 | 0.088 | ss_cold | extracted dt_core, vga_dc |
+| linearity G, least and largest | 0.5 to 1.5 | 1.004, 1.171 | ss_hot, ff_cold | extracted dt_core, vga_dc |
+| VGA bandwidth at code 15 | at least 20 MHz | 50.2 MHz | ss_hot | extracted dt_core, vga_ac |
+| smaller signed symbol, 25 mV step | at least 0.3 V | 0.368 V at tt, 0.332 V over all corners | tt, ff_cold | extracted dt_core, channel |
 | wrong decisions on the signed symbols | 0 | 0 | every corner | extracted dt_core, channel |
 | partner code | within 0.15 V | 0.046 V | tt | extracted dt_core, channel |
-| no signal, no mismatch drawn | within 0.1 V | 0.000018 V | tt | extracted dt_core, channel |
-| channel power at code 15 | at most 0.8 mW | 0.348 mW | tt | extracted dt_core, power |
-| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.8%, +6.3% | ff_cold, ss_hot | extracted dt_core, drift |
+| no signal, no mismatch drawn | within 0.1 V | 0.000024 V | tt | extracted dt_core, channel |
+| channel power at code 15 | at most 0.8 mW | 0.355 mW | tt | extracted dt_core, power |
+| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.7%, +6.3% | ff_cold | extracted dt_core, drift |
 | integrator phase margin, DM and CM | at least 45 deg | 68.3, 77.0 deg | ff_cold | schematic, loop |
 | bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted dt_core, startup |
-| model trim, least output over 10 to 40 mV | at least 0.3 V | 0.312 V | ff_cold, 31 mV | model, trim |
-| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.401 V | ff_cold, 40 mV | model, trim |
+| model trim, least output over 10 to 40 mV | at least 0.3 V | 0.314 V | ff_cold, 31 mV | model, trim |
+| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.405 V | ff_cold, 40 mV | model, trim |
 | model trim, most symbols | at most 5 | 5 | every corner | model, trim |
-| model against transistors, one symbol at the model's code | within 40 mV | 3.37 mV | tt | model and extracted dt_core, agree |
-| model with no signal, 20 seeds | within 0.1 V | 0.017 V | tt, seed 3 | model, mc |
+| model against transistors, one symbol at the model's code | within 40 mV | 3.24 mV | tt | model and extracted dt_core, agree |
+| model with no signal, 20 seeds | within 0.1 V | 0.030 V | tt, seed 14 | model, mc |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus, logic |
 | routing and DRC violations of dt_trim | 0 | 0 | | OpenROAD flow, flow |
 | setup and hold slack, slow corner | at least 0 | 17.47 ns, 0.678 ns | | routed dt_trim, flow |
@@ -77,21 +78,20 @@ datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last who
 
 Project rows held in the same run: comparator hold (0 errors), decision time (4.73 ns at ss_hot),
 threshold error (2.01 mV at ff_cold), adjacent gain ratio (1.287 at ss_cold, at most 1.30), OTA gain
-(111.3 dB), trim_ok and the settled symbol on transistors (0.329 V at ff_cold, inside 0.3 to 0.5 V),
-vcmi (1.104 to 1.197 V), tail current (87.5 uA at tt), sensor step (24.48 mV at ff_cold), the
-comparator offsets over 20 seeds (sigma 1.49 to 1.74 mV, at most 3 mV), the OTA offset over 20 seeds
-(sigma 0.215 mV, at most 0.4 mV), no signal on transistors over 20 seeds (0.030 V at seed 15) and the
+(111.3 dB), trim_ok and the settled symbol on transistors (0.332 V at ff_cold, inside 0.3 to 0.5 V),
+vcmi (1.134 to 1.166 V), tail current (87.7 uA at tt), sensor step (24.48 mV at ff_cold), the
+comparator offsets over 20 seeds (sigma 1.46 to 1.74 mV, at most 3 mV), the OTA offset over 20 seeds
+(sigma 0.278 mV, at most 0.4 mV), no signal on transistors over 20 seeds (0.029 V at seed 5) and the
 poly-resistor noise check of the noise bench. The stretch rows (linearity within 0.8 to 1.2,
 bandwidth at least 30 MHz) are met. The channel's codes after the five trim symbols were 4 2 3 3 3 at
 tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at ff_cold, each ending with trim_ok high. dt_core
-alone (`signoff/dt_core.toml`) passes DRC, LVS (88 devices and 14 ports) and extraction, and its
+alone (`signoff/dt_core.toml`) passes DRC, LVS (108 devices and 14 ports) and extraction, and its
 layout fault is caught, so it ends SIGNOFF PASS.
 
 The noise bench prints an estimate of the channel's output noise over one symbol at code 15, from
-.noise of the VGA and the integrator (unlocked figures, see the datasheet). That run took 39 minutes of wall time and
-231 CPU-minutes on 8 cores, 9 minutes over the project's aim of 30 (`doc/corners.rst` records why).
-What is not met stands in `signoff/pending`, which CI prints: two misses at crossed corners outside CI, recorded in
-`doc/corners.rst` (vcmi at four crossings and the first gain step at fs_hot and ff_hot_low).
+.noise of the VGA and the integrator (unlocked figures, see the datasheet). That `make signoff` took
+15 min 13 s of wall time on 8 cores; the CI runs are recorded in `doc/corners.rst`.
+What is not met stands in `signoff/pending`, which CI prints; it holds no item now.
 
 ## Running it
 
