@@ -408,6 +408,11 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 15 min 13 s
      - not taken (85 minutes of single-thread jobs)
      - channel 33%, mc 24%, trim 8%, drift 8%, nosig 8%, sa 7%; the faults took 196 s
+   * - ``.ci/run`` on a clean clone of commit 8fcb1f6, empty HOME, 8 cores (the same figures as the
+       run of cf7cc0a, value for value)
+     - 13 min 46 s
+     - 87 min (85.4 user, 1.5 system)
+     - rows 593 s, faults 209 s
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
@@ -434,4 +439,5 @@ locked rows:
 
 ``make signoff`` on commit cf7cc0a then took 15 min 13 s for both configurations (dawn_trim 647 s of
 rows and 196 s of faults, dt_core 24 s). Its jobs added up to 85 minutes on one thread each: channel
-33%, mc 24%, trim, drift, nosig and sa 7 to 8% each. drift again ended last, 634 s in.
+33%, mc 24%, trim, drift, nosig and sa 7 to 8% each. drift again ended last, 634 s in. The CI run
+of 8fcb1f6 then took 13 min 46 s in all, within the aim of 30 minutes.

@@ -140,8 +140,9 @@ agree-ends``, started at 10:33 UTC.
 
 No signal over 20 seeds at tt (mc bench of the whole run, row no_signal_mismatch): the model's
 output at code 15 was at most 0.0299 V (seed 14), against 0.0293 V on transistors in the nosig bench
-(seed 5, row no_signal_transistors_mismatch). The two decks draw different devices at the same seed
-(DR15), so only their spreads compare.
+(seed 5, row no_signal_transistors_mismatch). Their rms over the 20 seeds is 11.5 and 10.8 mV
+(``make mc`` on a clean clone of commit 8fcb1f6, the same figures). The two decks draw different
+devices at the same seed (DR15), so only their spreads compare.
 
 Trim with each seed's comparator offsets (DR12, ``tclsh scripts/trim_seeds.tcl`` on the folders of
 the same whole run, as ``make trim-seeds`` does on those of ``make model`` and ``make mc``; 80

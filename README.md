@@ -90,7 +90,8 @@ layout fault is caught, so it ends SIGNOFF PASS.
 
 The noise bench prints an estimate of the channel's output noise over one symbol at code 15, from
 .noise of the VGA and the integrator (unlocked figures, see the datasheet). That `make signoff` took
-15 min 13 s of wall time on 8 cores; the CI runs are recorded in `doc/corners.rst`.
+15 min 13 s of wall time on 8 cores, and `.ci/run` on a clean clone of commit 8fcb1f6 took 13 min 46 s
+and 87 CPU-minutes with the same figures; the CI runs are recorded in `doc/corners.rst`.
 What is not met stands in `signoff/pending`, which CI prints; it holds no item now.
 
 ## Running it
