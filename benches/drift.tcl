@@ -2,6 +2,15 @@ source [file join [file dirname [info script]] .. scripts blocks.tcl]
 
 blocks::setup drift
 
+# The channel symbols below run only with DRIFT_SYMBOLS=1, checked before the first run.
+set symbols 0
+if {[info exists env(DRIFT_SYMBOLS)]} {
+    if {$env(DRIFT_SYMBOLS) ni {0 1}} {
+        blocks::fail "DRIFT_SYMBOLS is '$env(DRIFT_SYMBOLS)', not 0 or 1"
+    }
+    set symbols $env(DRIFT_SYMBOLS)
+}
+
 # The figures "prefix -20", "prefix 27" and "prefix 85" of a log, and their drift relative to 27 C.
 proc over_temperature {output prefix} {
     foreach temperature {-20 27 85} {
@@ -45,11 +54,8 @@ puts [format "hot_pct = %.3f" [dict get $gain hot]]
 # One positive symbol at the trimmed code. The integrator's R_int C_int drifts too, so this figure is
 # printed beside the gain drift and no row holds it. Its three symbols would add a third to the bench's
 # time, so they run only with DRIFT_SYMBOLS=1 (make drift-symbols), not in a whole run.
-if {![info exists env(DRIFT_SYMBOLS)] || $env(DRIFT_SYMBOLS) eq "0"} {
+if {!$symbols} {
     exit 0
-}
-if {$env(DRIFT_SYMBOLS) ne "1"} {
-    blocks::fail "DRIFT_SYMBOLS is '$env(DRIFT_SYMBOLS)', not 0 or 1"
 }
 set symbolText [blocks::at_code [blocks::bench_body power.sp] {c0=1 c1=1 c2=1 c3=1} $code]
 set symbolText [blocks::with_control $symbolText {.control
