@@ -56,7 +56,7 @@ $(COSIM): rtl/dt_trim.sv rtl/dt_trim_cosim.sv
 # removes the old GDS first, so a run that stops early leaves none.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/dt_core.tcl
+$(LAYOUT): layout/dt_core.tcl layout/shapes.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dt_core.tcl </dev/null >build/layout/dt_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/dt_core.log"; grep -m5 -i error build/layout/dt_core.log; exit 1; }

@@ -1,13 +1,5 @@
-# OUTPUT
-set out [file normalize build/layout]
-file mkdir $out
-foreach stale [glob -nocomplain -directory $out *.mag dt_core.gds] { file delete $stale }
-cd $out
-
-drc off
-box 0 0 0 0
-load dt_core
-box 0 0 0 0
+source layout/shapes.tcl
+cell_begin dt_core
 
 # GRID
 set pitch 0.6           ;# met2 track pitch
@@ -20,21 +12,6 @@ set bus_order {
 }
 set ports {VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo}
 
-# SHAPES
-proc um {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { square v1 $x $y 0.13 }
-proc via2 {x y} { square v2 $x $y 0.14 }
-proc via3 {x y} { square v3 $x $y 0.16 }
 
 proc column {net} {
     set index [lsearch -exact $::bus_order $net]
@@ -42,37 +19,6 @@ proc column {net} {
     expr {$::bus_x + 0.4 + $index * $::column_pitch}
 }
 
-# DEVICE CELLS
-# One generated cell for each size, placed by its origin. Every MOS has its gate contact on top
-# only, so that its source and drain stubs leave downwards past the bare poly end.
-proc unit {kind args} {
-    set key "$kind $args"
-    if {![info exists ::units($key)]} {
-        switch $kind {
-            n - p {
-                lassign $args w l nf
-                set device [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-                magic::gencell sky130::$device probe w $w l $l nf $nf guard 0 topc 1 botc 0
-            }
-            r {
-                lassign $args w l
-                magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} $w] probe w $w l $l nx 1 guard 0
-            }
-            q { magic::gencell sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68 probe }
-            c { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w [lindex $args 0] l [lindex $args 0] }
-        }
-        set ::units($key) [instance list celldef probe]
-        select cell probe
-        delete
-    }
-    return $::units($key)
-}
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x]um [um $y]um
-    identify $name
-}
 
 # ELEMENTS
 # {n|p NAME W L NF GATE STRIPES} with the stripes' nets from the left, {r NAME W L TOP BOTTOM}
@@ -283,21 +229,6 @@ proc block_begin {x top} {
     set ::strips {}
 }
 
-proc ring {x1 y1 x2 y2 tap contact} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}]  $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + 0.6}] $y2  [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-        rect li [expr {$a + 0.135}] [expr {$b + 0.135}] [expr {$c - 0.135}] [expr {$d - 0.135}]
-        rect m1 [expr {$a + 0.135}] [expr {$b + 0.135}] [expr {$c - 0.135}] [expr {$d - 0.135}]
-    }
-    foreach {a b c d} [list [expr {$x1 + 0.5}] [expr {$y1 + 0.215}] [expr {$x2 - 0.5}] [expr {$y1 + 0.385}] \
-                            [expr {$x1 + 0.5}] [expr {$y2 - 0.385}] [expr {$x2 - 0.5}] [expr {$y2 - 0.215}] \
-                            [expr {$x1 + 0.215}] [expr {$y1 + 0.5}] [expr {$x1 + 0.385}] [expr {$y2 - 0.5}] \
-                            [expr {$x2 - 0.385}] [expr {$y1 + 0.5}] [expr {$x2 - 0.215}] [expr {$y2 - 0.5}]] {
-        rect $contact $a $b $c $d
-        rect mcon $a $b $c $d
-    }
-}
 
 # A tap strip between two rows keeps every n+ diffusion of a wide array within 15 um of a p+ tap
 # (LU.2).
@@ -533,9 +464,4 @@ foreach net $bus_order {
     }
 }
 
-# WRITE
-cellname delete (UNNAMED)
-select top cell
-writeall force
-gds write dt_core.gds
-quit -noprompt
+cell_end dt_core
