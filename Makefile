@@ -13,13 +13,15 @@ LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice
 COSIM := build/cosim/dt_trim_cosim.vvp
-LAYOUT := build/layout/dt_core.gds
+DRAWN := $(filter-out shapes plot,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+LEAF_CONFIGS := $(filter-out signoff/dawn_trim.toml signoff/dt_core.toml,$(filter-out %.limits.toml,$(CONFIGS)))
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core layout-png model trim trim-seeds agree-ends drift-symbols flow logic-cases plots datasheet clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core cells layout-png model trim trim-seeds agree-ends drift-symbols flow logic-cases plots datasheet clean
 
 all: build
 
-build: netlists stimulus cosim $(LAYOUT)
+build: netlists stimulus cosim $(LAYOUTS)
 
 # NETLISTS
 # xschem comments out the top cell's .subckt and .ends lines, so they are restored for the
@@ -51,26 +53,35 @@ $(COSIM): rtl/dt_trim.sv rtl/dt_trim_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s dt_trim_cosim -o $@ rtl/dt_trim_cosim.sv rtl/dt_trim.sv
 
-# LAYOUT OF DT_CORE
-# Magic waits for commands after an error in its script, so its input is closed. The script
-# removes the old GDS first, so a run that stops early leaves none.
-layout: $(LAYOUT)
+# LAYOUT
+# Every cell that layout/ draws. Magic waits for commands after an error in its script, so its input
+# is closed. The script removes the old GDS first, so a run that stops early leaves none.
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/dt_core.tcl layout/shapes.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dt_core.tcl </dev/null >build/layout/dt_core.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@; see build/layout/dt_core.log"; grep -m5 -i error build/layout/dt_core.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; grep -m5 -i error build/layout/$*.log; exit 1; }
 
 # dt_core signed off as drawn, then the VGA benches of the main configuration
-core: build layout
+core: build
 	signoff run signoff/dt_core.toml
 	signoff sim $(MAIN) vga_dc vga_ac --out build/core_vga
 
-# Magic needs a display for its layer styles: Debian's xvfb provides one.
+# Every drawn leaf signed off in its own configuration
+cells: build
+	@status=0; for config in $(LEAF_CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# A picture of each drawn cell in doc/. Magic needs a display for its layer styles: Debian's xvfb
+# provides one.
 layout-png: layout
-	rm -f doc/dt_core_layout.png
-	xvfb-run -a magic -d X11 -noconsole -rcfile $(MAGICRC) layout/plot.tcl </dev/null >build/layout/plot.log 2>&1
-	@test -s doc/dt_core_layout.png || { echo "magic wrote no doc/dt_core_layout.png; see build/layout/plot.log"; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -f doc/$${cell}_layout.png; \
+	  CELL=$$cell xvfb-run -a magic -d X11 -noconsole -rcfile $(MAGICRC) layout/plot.tcl </dev/null >build/layout/plot_$$cell.log 2>&1; \
+	  test -s doc/$${cell}_layout.png || { echo "magic wrote no doc/$${cell}_layout.png; see build/layout/plot_$$cell.log"; exit 1; }; \
+	done
 
 # TESTS
 tcl-tests:
