@@ -32,7 +32,8 @@ von vdd outn 0
 vota vdd ibias_ota 0
 
 * DUT
-xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
+xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0
++ vcmi ibias_ota spare_ota1 spare_ota2 spare_ota3 vcmo dt_core
 
 .control
 set num_threads=1

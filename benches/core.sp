@@ -24,20 +24,21 @@ xbpn hii 0 0 vdd vdd pn sky130_fd_sc_hd__buf_2
 xbpnb loi 0 0 vdd vdd pnb sky130_fd_sc_hd__buf_2
 
 * DUT
-xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
+xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0
++ vcmi ibias_ota spare_ota1 spare_ota2 spare_ota3 vcmo dt_core
 
 * LOAD
 * The mixer's quad with pn high, then R_int of dt_integ on each side, joined at a floating
 * midpoint as with the integrator in reset. The OTA bias input of dt_integ takes ibias_ota.
 .subckt core_load vdd outp outn mixp mixn mid ibias_ota pn pnb
-xmn1 mixp pn outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp1 mixp pnl outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn2 mixn pn outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2 mixn pnl outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn3 mixn pnb outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp3 mixn pnbl outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn4 mixp pnb outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp4 mixp pnbl outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn1 mixp pn outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmp1 mixp pnl outp vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmn2 mixn pn outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmp2 mixn pnl outn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmn3 mixn pnb outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmp3 mixn pnbl outp vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmn4 mixp pnb outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmp4 mixp pnbl outn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xi1 pn 0 0 vdd vdd pnl sky130_fd_sc_hd__inv_1
 xi2 pnb 0 0 vdd vdd pnbl sky130_fd_sc_hd__inv_1
 xrp1 mixp rp1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35

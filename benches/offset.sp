@@ -31,7 +31,8 @@ xdrstv rst_s hold_s 0 0 vdig vdig rst_vga sky130_fd_sc_hd__or2_2
 * DUT
 * dt_ana's blocks and wire estimates, with the VGA reset split off and a test source in series with
 * the integrator's positive input.
-xcore vdd 0 inp inn vgap vgan rst_vga code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
+xcore vdd 0 inp inn vgap vgan rst_vga code3 code2 code1 code0
++ vcmi ibias_ota spare_ota1 spare_ota2 spare_ota3 vcmo dt_core
 xmix vgap vgan mixp mixn pn pnb vdd 0 dt_mixer
 vtest intp mixp 0
 xint vdd 0 intp mixn outp outn rst vcmo ibias_ota dt_integ

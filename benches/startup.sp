@@ -20,7 +20,8 @@ rinp inp vcmi 1k
 rinn inn vcmi 1k
 
 * DUT
-xcore vdd 0 inp inn vgap vgan lo lo lo lo lo vcmi ibias_ota vcmo dt_core
+xcore vdd 0 inp inn vgap vgan lo lo lo lo lo
++ vcmi ibias_ota spare_ota1 spare_ota2 spare_ota3 vcmo dt_core
 * dt_integ in reset, its bias input on the port through an ammeter
 vmeter ibias_int ibias_ota 0
 xint vdd 0 vgap vgan intp intn hi vcmo ibias_int dt_integ

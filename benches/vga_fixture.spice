@@ -24,7 +24,8 @@ xbrv loi 0 0 vdd vdd rst_vga sky130_fd_sc_hd__buf_2
 xbri hii 0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_2
 
 * DUT
-xcore vdd 0 inp inn vgap vgan rst_vga code3 code2 code1 code0 vcmi ibias_ota vcmo dt_core
+xcore vdd 0 inp inn vgap vgan rst_vga code3 code2 code1 code0
++ vcmi ibias_ota spare_ota1 spare_ota2 spare_ota3 vcmo dt_core
 xmix vgap vgan mixp mixn pn pnb vdd 0 dt_mixer
 xint vdd 0 mixp mixn intp intn rst_int vcmo ibias_ota dt_integ
 cwvp vgap 0 30f

@@ -46,12 +46,30 @@ C {lab_pin.sym} 280 450 0 0 {name=lMS3g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 480 0 0 {name=lMS3s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 450 0 0 {name=lMS3b sig_type=std_logic lab=VSS}
 T {start-up sense, twice MN1 so it wins over MS1 once running} 340 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MO1 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 420 0 0 {name=lMO1t sig_type=std_logic lab=ibias_ota}
-C {lab_pin.sym} 580 450 0 0 {name=lMO1g sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 620 480 0 0 {name=lMO1s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 450 0 0 {name=lMO1b sig_type=std_logic lab=VSS}
-T {OTA bias sink, about 8 uA} 640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MO0 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 420 0 0 {name=lMO0t sig_type=std_logic lab=ibias_ota0}
+C {lab_pin.sym} 580 450 0 0 {name=lMO0g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 480 0 0 {name=lMO0s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 450 0 0 {name=lMO0b sig_type=std_logic lab=VSS}
+T {OTA bias sink of lane 0, about 7 uA at tt; an output that no lane uses floats and draws nothing} 640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MO1 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=lMO1t sig_type=std_logic lab=ibias_ota1}
+C {lab_pin.sym} 1480 450 0 0 {name=lMO1g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1520 480 0 0 {name=lMO1s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 450 0 0 {name=lMO1b sig_type=std_logic lab=VSS}
+T {OTA bias sink of lane 1, equal to MO0} 1540 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=MO2 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 0 {name=lMO2t sig_type=std_logic lab=ibias_ota2}
+C {lab_pin.sym} 1480 700 0 0 {name=lMO2g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1520 730 0 0 {name=lMO2s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 700 0 0 {name=lMO2b sig_type=std_logic lab=VSS}
+T {OTA bias sink of lane 2, equal to MO0} 1540 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=MO3 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 420 0 0 {name=lMO3t sig_type=std_logic lab=ibias_ota3}
+C {lab_pin.sym} 880 450 0 0 {name=lMO3g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 480 0 0 {name=lMO3s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 450 0 0 {name=lMO3b sig_type=std_logic lab=VSS}
+T {OTA bias sink of lane 3, equal to MO0} 940 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MP3 W=8 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=lMP3t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 450 0 0 {name=lMP3g sig_type=std_logic lab=pgate}
@@ -82,9 +100,12 @@ T {Vgs part of vcmo} 1240 740 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VSS}
 C {opin.sym} -300 80 0 0 {name=p2 lab=nbias}
-C {opin.sym} -300 120 0 0 {name=p3 lab=ibias_ota}
-C {opin.sym} -300 200 0 0 {name=p4 lab=vcmi}
-C {opin.sym} -300 240 0 0 {name=p5 lab=vcmo}
+C {opin.sym} -300 120 0 0 {name=p3 lab=ibias_ota0}
+C {opin.sym} -300 160 0 0 {name=p4 lab=ibias_ota1}
+C {opin.sym} -300 200 0 0 {name=p5 lab=ibias_ota2}
+C {opin.sym} -300 240 0 0 {name=p6 lab=ibias_ota3}
+C {opin.sym} -300 280 0 0 {name=p7 lab=vcmi}
+C {opin.sym} -300 320 0 0 {name=p8 lab=vcmo}
 T {Beta multiplier on an NMOS core. I_b = 2(1-1/sqrt(K))^2/(beta R_b^2) with K=4, about 1.8 uA at tt.} 0 -200 0 0 0.3 0.3 {}
 T {nbias is the gate of MN1, the reference device whose type, length and inversion level dt_isink copies.} 0 -170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 950 0 0 {name=RB1 W=1.41 L=6.9 model=res_high_po spiceprefix=X mult=1}

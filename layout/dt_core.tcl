@@ -8,9 +8,11 @@ set bus_x 85.5          ;# left edge of the met3 bus
 set column_pitch 0.8
 set bus_order {
     VSS inp inn rst rstb tail_a tail_b tail_c d g outp outn code0 code1 code2 code3
-    sum d1 d2 d3 d4 st pgate nbias rs ibias_ota vcmi vx vcmo vo VDD
+    sum d1 d2 d3 d4 st pgate nbias rs ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmi vx vcmo vo VDD
 }
-set ports {VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota vcmo}
+set ports {
+    VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmo
+}
 
 
 proc column {net} {
@@ -295,14 +297,18 @@ set top [block_end $next p]
 set mirror_box $::block_box
 
 # NMOS 2/4 ARRAY
-# Reference MN1 (R), its copies MN2 (K), the OTA bias MO1 (O), the sink's base MU0 (U) and the
-# binary units MU1 to MU4 (1 to 4). The lower three active rows are the upper three turned by
-# 180 degrees, so every group has its centroid at the centre.
+# Reference MN1 (R), its copies MN2 (K), the OTA bias sinks MO0 to MO3 of the four lanes (a to d),
+# the sink's base MU0 (U) and the binary units MU1 to MU4 (1 to 4). The lower four active rows are
+# the upper four turned by 180 degrees and the middle row is symmetric about its centre, so every
+# group has its centroid at the centre.
 set legend {
     D {md n 2 4 1 - {VSS VSS}}
     R {mn1 n 2 4 1 nbias {VSS nbias}}
     K {mn2 n 2 4 1 nbias {rs pgate}}
-    O {mo1 n 2 4 1 nbias {VSS ibias_ota}}
+    a {mo0 n 2 4 1 nbias {VSS ibias_ota0}}
+    b {mo1 n 2 4 1 nbias {VSS ibias_ota1}}
+    c {mo2 n 2 4 1 nbias {VSS ibias_ota2}}
+    d {mo3 n 2 4 1 nbias {VSS ibias_ota3}}
     U {mu0 n 2 4 1 nbias {VSS sum}}
     1 {mu1 n 2 4 1 nbias {VSS d1}}
     2 {mu2 n 2 4 1 nbias {VSS d2}}
@@ -310,14 +316,17 @@ set legend {
     4 {mu4 n 2 4 1 nbias {VSS d4}}
 }
 set array {
-    "D D D D D D D D D D D D D D D"
-    "D 4 K O 3 U 4 K O 2 4 U K O D"
-    "D O 3 U K 4 R 1 R 4 K U 3 O D"
-    "D K 4 O U 3 4 K O 2 U 4 O K D"
-    "D K O 4 U 2 O K 4 3 U O 4 K D"
-    "D O 3 U K 4 R 1 R 4 K U 3 O D"
-    "D O K U 4 2 O K 4 U 3 O K 4 D"
-    "D D D D D D D D D D D D D D D"
+    "D D D D D D D D D D D D D D D D"
+    "D a 4 K b U 3 c 4 d K 2 a c b D"
+    "D c K d 4 a 3 U b K c 4 d U 3 D"
+    "D d b 4 K c a 2 R d b U K 4 c D"
+    "D b U a 4 d K c R a U b 4 a d D"
+    "D c 3 a 1 d K b b K d 1 a 3 c D"
+    "D d a 4 b U a R c K d 4 a U b D"
+    "D c 4 K U b d R 2 a c K 4 b d D"
+    "D 3 U d 4 c K b U 3 a 4 d K c D"
+    "D b c a 2 K d 4 c 3 U b K 4 a D"
+    "D D D D D D D D D D D D D D D D"
 }
 block_begin 2.0 $top
 set next $top
@@ -433,9 +442,11 @@ rect m4 [expr {$cx - 3.0}] [expr {$cy + 9.0}] [expr {$cx + 3.0}] [expr {$cy + 13
 rect m4 [expr {$cx - 3.0}] [expr {$cy + 12.4}] [expr {[column vcmi] + 0.3}] [expr {$cy + 13.0}]
 via3 [column vcmi] [expr {$cy + 12.7}]
 lappend taps(vcmi) [expr {$cy + 12.7}]
-rect m4 [expr {$cx + 10.43}] [expr {$cy - 0.3}] [expr {[column VSS] + 0.3}] [expr {$cy + 0.3}]
-via3 [column VSS] $cy
-lappend taps(VSS) $cy
+# The bottom plate's strip runs 3 um above the centre, clear of the met4 hops of the RY row.
+set strip [expr {$cy + 3.0}]
+rect m4 [expr {$cx + 10.43}] [expr {$strip - 0.3}] [expr {[column VSS] + 0.3}] [expr {$strip + 0.3}]
+via3 [column VSS] $strip
+lappend taps(VSS) $strip
 
 # VDD RAIL
 # The top side of the PMOS ring widened into a met1 rail that runs to the VDD column.
