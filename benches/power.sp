@@ -32,7 +32,9 @@ xana vdd 0 inp inn code3 code2 code1 code0 pn pnb rst clk_cmp refa_p refa_n refb
 + outp outn cmp_a cmp_b vcmo dt_ana
 
 * SAVE
-.save i(vdd) v(vdd) v(outp) v(outn)
+* dt_ana leaves the OTA bias outputs of lanes 1 to 3 open: each sits at VSS and carries no current,
+* which the open outputs' largest voltage shows.
+.save i(vdd) v(vdd) v(outp) v(outn) v(xana.spare_ota1) v(xana.spare_ota2) v(xana.spare_ota3)
 
 .control
 set num_threads=1
@@ -42,6 +44,10 @@ meas tran p_avg avg supply_w from=2u to=28u
 let channel_mw = p_avg * 1e3
 let vdiff = v(outp) - v(outn)
 meas tran sym_v find vdiff at=27.61u
-print channel_mw sym_v
+meas tran open1 max v(xana.spare_ota1) from=2u to=28u
+meas tran open2 max v(xana.spare_ota2) from=2u to=28u
+meas tran open3 max v(xana.spare_ota3) from=2u to=28u
+let open_ota_mv = 1e3 * max(max(open1, open2), open3)
+print channel_mw sym_v open_ota_mv
 .endc
 .end
