@@ -31,13 +31,13 @@ xcore vdd 0 inp inn outp outn rst code3 code2 code1 code0
 * The mixer's quad with pn high, then R_int of dt_integ on each side, joined at a floating
 * midpoint as with the integrator in reset. The OTA bias input of dt_integ takes ibias_ota.
 .subckt core_load vdd outp outn mixp mixn mid ibias_ota pn pnb
-xmn1 mixp pn outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmn1 mixp pn outp 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp1 mixp pnl outp vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmn2 mixn pn outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmn2 mixn pn outn 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp2 mixn pnl outn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmn3 mixn pnb outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmn3 mixn pnb outp 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp3 mixn pnbl outp vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmn4 mixp pnb outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xmn4 mixp pnb outn 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp4 mixp pnbl outn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xi1 pn 0 0 vdd vdd pnl sky130_fd_sc_hd__inv_1
 xi2 pnb 0 0 vdd vdd pnbl sky130_fd_sc_hd__inv_1

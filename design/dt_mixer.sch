@@ -4,54 +4,54 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN1 W=18 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 200 0 0 {name=MN1 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lMN1t sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=lMN1g sig_type=std_logic lab=pn}
 C {lab_pin.sym} 20 230 0 0 {name=lMN1s sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 200 0 0 {name=lMN1b sig_type=std_logic lab=VSS}
-T {lvt W=18 alone keeps R_on under 1 kOhm at VDD-0.8 V at ss_cold} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP1 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {native NMOS, W=10 in 2 fingers of 5 as drawn. Its threshold near 0 V keeps the gate conducting in the middle of the range, where an lvt NMOS is cut off by its body effect (an lvt 18/0.15 with this PMOS read 25 kOhm there at ss_cold). Off, its gate sits at least 0.8 V below the signal.} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP1 W=30 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=lMP1t sig_type=std_logic lab=inp}
 C {lab_pin.sym} 280 200 0 0 {name=lMP1g sig_type=std_logic lab=pnl}
 C {lab_pin.sym} 320 230 0 0 {name=lMP1s sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 200 0 0 {name=lMP1b sig_type=std_logic lab=VDD}
-T {standard threshold, W=30 for R_on near VDD. An off lvt PMOS within 50 mV of VDD leaks about 9 uS at fs_hot and loads the VGA at its lowest codes.} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN2 W=18 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {standard threshold, W=30 in 6 fingers of 5 as drawn, for R_on near VDD. An off lvt PMOS within 50 mV of VDD leaks about 9 uS at fs_hot and loads the VGA at its lowest codes.} 340 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 200 0 0 {name=MN2 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=lMN2t sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 200 0 0 {name=lMN2g sig_type=std_logic lab=pn}
 C {lab_pin.sym} 620 230 0 0 {name=lMN2s sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 200 0 0 {name=lMN2b sig_type=std_logic lab=VSS}
-T {lvt W=18 alone keeps R_on under 1 kOhm at VDD-0.8 V at ss_cold} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP2 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {native NMOS, W=10 in 2 fingers of 5 as drawn} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP2 W=30 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=lMP2t sig_type=std_logic lab=inn}
 C {lab_pin.sym} 880 200 0 0 {name=lMP2g sig_type=std_logic lab=pnl}
 C {lab_pin.sym} 920 230 0 0 {name=lMP2s sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 200 0 0 {name=lMP2b sig_type=std_logic lab=VDD}
-T {standard threshold, W=30} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MN3 W=18 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {standard threshold, W=30 in 6 fingers of 5 as drawn} 940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 200 0 0 {name=MN3 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=lMN3t sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 200 0 0 {name=lMN3g sig_type=std_logic lab=pnb}
 C {lab_pin.sym} 1220 230 0 0 {name=lMN3s sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1220 200 0 0 {name=lMN3b sig_type=std_logic lab=VSS}
-T {lvt W=18 alone keeps R_on under 1 kOhm at VDD-0.8 V at ss_cold} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MP3 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {native NMOS, W=10 in 2 fingers of 5 as drawn} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MP3 W=30 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=lMP3t sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1480 200 0 0 {name=lMP3g sig_type=std_logic lab=pnbl}
 C {lab_pin.sym} 1520 230 0 0 {name=lMP3s sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 200 0 0 {name=lMP3b sig_type=std_logic lab=VDD}
-T {standard threshold, W=30} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MN4 W=18 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {standard threshold, W=30 in 6 fingers of 5 as drawn} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 450 0 0 {name=MN4 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=lMN4t sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 450 0 0 {name=lMN4g sig_type=std_logic lab=pnb}
 C {lab_pin.sym} 20 480 0 0 {name=lMN4s sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 450 0 0 {name=lMN4b sig_type=std_logic lab=VSS}
-T {lvt W=18 alone keeps R_on under 1 kOhm at VDD-0.8 V at ss_cold} 40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=MP4 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {native NMOS, W=10 in 2 fingers of 5 as drawn} 40 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=MP4 W=30 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=lMP4t sig_type=std_logic lab=inn}
 C {lab_pin.sym} 280 450 0 0 {name=lMP4g sig_type=std_logic lab=pnbl}
 C {lab_pin.sym} 320 480 0 0 {name=lMP4s sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 450 0 0 {name=lMP4b sig_type=std_logic lab=VDD}
-T {standard threshold, W=30} 340 490 0 0 0.2 0.2 {}
+T {standard threshold, W=30 in 6 fingers of 5 as drawn} 340 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MN5 W=0.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=lMN5t sig_type=std_logic lab=pnl}
 C {lab_pin.sym} 580 450 0 0 {name=lMN5g sig_type=std_logic lab=pn}
