@@ -76,11 +76,14 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - Towards ss_hot the VGA output CM falls to VDD - 0.7 V, where a PMOS-only switch grows 1.5 to
        2.3 times past its R_on budget.
      - minor
-     - Transmission gates sized for VDD - 0.8 V to VDD at every corner: lvt NMOS 18/0.15, and
-       standard-threshold PMOS 30/0.35, because an off lvt PMOS leaked enough at the kit's fs corner
-       to load the VGA at its lowest codes (design failures).
-     - vga_dc prints ron_lo and ron_hi at every corner; vga_ac at ss_hot with the mixer load; the
-       channel rows at ss_hot; vga_dc at the crossed corners (doc/corners.rst).
+     - Transmission gates sized for VDD - 0.8 V to VDD at every corner: native 3.3 V NMOS 10/0.5,
+       which stays on through the middle of the range where an lvt NMOS is cut off by its body
+       effect, and standard-threshold PMOS 30/0.35, because an off lvt PMOS leaked enough at the
+       kit's fs corner to load the VGA at its lowest codes (design failures).
+     - The mixer bench over the whole range at every corner on the extracted dt_mixer (row
+       mixer_on_resistance of signoff/dt_mixer.toml); vga_dc prints ron_lo and ron_hi; vga_ac at
+       ss_hot with the mixer load; the channel rows at ss_hot; vga_dc at the crossed corners
+       (doc/corners.rst).
    * - DR9
      - With an adjacent gain ratio of 1.44 a 40 mV step gives 0.29 V at code 0, and a -10 mV offset
        on comparator b keeps it there.

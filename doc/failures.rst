@@ -273,3 +273,22 @@ vcmi out of its range at the crossed corners
   1.41/61, no divider) gave 1.118 to 1.187 V over the twelve corners with the spread now set by
   temperature the other way. vcmi is now 1.134 to 1.166 V over the four locked and eight crossed
   corners (bias_temp, dt_core extracted), and dt_bias draws 19.2 uA at tt against 15.9 uA before.
+
+Mixer switch too resistive in the middle of the signal range
+-------------------------------------------------------------
+
+- Seen: the mixer bench, which sweeps the whole range from VDD - 0.8 V to VDD, read 1.81 kOhm at tt,
+  3.54 kOhm at ss_hot and about 24.6 kOhm at ss_cold for the quad of lvt NMOS 18/0.15 and standard
+  PMOS 30/0.35, against 1 kOhm (mixer deck, schematic). vga_dc probes only the two ends of the range
+  (ron_lo and ron_hi), where the same quad read under 1 kOhm.
+- Cause: near VDD - 0.64 V the lvt NMOS is cut off by its body effect while the standard PMOS still
+  has little gate drive. Attempts at ss_cold, one switch alone: a standard PMOS 60/0.15 gave 5.2 kOhm,
+  a PMOS 30/0.15 with its well on its source 2.4 kOhm, an lvt NMOS of 36 um 22 kOhm, and an lvt PMOS
+  30/0.35 645 Ohm but leaks about 12 uS when off near VDD at fs_hot (see the failure above).
+- Fix: the native 3.3 V NMOS nfet_03v3_nvt 10/0.5 in two fingers of 5 um beside the standard PMOS
+  30/0.35 in six fingers of 5 um. Its threshold near zero keeps it on over the whole range, and when
+  off its gate sits at least 0.8 V below the signal, so it passes at most 0.3 nS (ff, 85 C). The
+  extracted quad reads 262 Ohm at tt and 372 Ohm at ss_hot, the worst corner (mixer deck, dt_mixer
+  extracted). On the schematic vga_dc at tt kept its gains (0.3649 and 2.3843) and its largest
+  ratio (1.2812), the first gain step at fs_hot and ff_hot_low stayed at 1.280 and 1.284, and vga_ac
+  at ss_hot rose from 45.7 to 50.9 MHz.
