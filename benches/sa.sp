@@ -1,4 +1,4 @@
-dt_sa: decisions held through precharge, decision time, threshold and supply current
+dt_sa: decisions held through precharge, decision time, threshold, inner-net capacitance balance and supply current
 
 * INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -75,8 +75,18 @@ xdut vdd_sa 0 clk inp inn refp refn q qb dt_sa
 xloadq q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_1
 xloadqb qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__inv_1
 
+* INNER NET PROBES
+* Off until the capacitance measurement at the end
+icgp 0 xdut.gp dc 0 ac 0
+icgn 0 xdut.gn dc 0 ac 0
+icdip 0 xdut.dip dc 0 ac 0
+icdin 0 xdut.din dc 0 ac 0
+iclp 0 xdut.lp dc 0 ac 0
+icln 0 xdut.ln dc 0 ac 0
+
 * SAVE
 .save v(vdd) v(clk) v(q) v(refp) v(refn) i(Vsa)
+.save v(xdut.gp) v(xdut.gn) v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln)
 
 .control
 set num_threads=1
@@ -215,12 +225,45 @@ while r < 5
   let r = r + 1
 end
 
+* INNER NET CAPACITANCE
+* Every input at the common mode and the clock low, each net of a matched pair takes a unit AC current
+* in turn, and its capacitance is read from its admittance, C = Im(1/v) / (2 pi f). A net that the
+* netlist does not hold leaves its probe on a node of its own, which voids the run or reads near zero.
+alter @Vinp[pwl] = [ 0 $&vcm 1e-6 $&vcm ]
+alter @Vinn[pwl] = [ 0 $&vcm 1e-6 $&vcm ]
+alter @Vrefp[pwl] = [ 0 $&vcm 1e-6 $&vcm ]
+alter @Vrefn[pwl] = [ 0 $&vcm 1e-6 $&vcm ]
+alter @Vclk[pwl] = [ 0 0 1e-6 0 ]
+let cnet = vector(6)
+let n = 0
+foreach net gp gn dip din lp ln
+  set probe = ic$net
+  alter $probe acmag = 1
+  ac lin 1 100meg 100meg
+  set acplot = $curplot
+  let admittance = 1 / v(xdut.$net)
+  let cprobe = imag(admittance) / (2 * pi * 100e6)
+  set cvalue = $&cprobe
+  setplot $mainplot
+  destroy $acplot
+  alter $probe acmag = 0
+  let cnet[n] = $cvalue
+  if cnet[n] < 1e-16 | cnet[n] > 5e-12
+    echo capacitance of $net out of range: $cvalue
+    let bad = bad + 1
+  end
+  let n = n + 1
+end
+let cdiff_gp_gn_ff = (cnet[0] - cnet[1]) * 1e15
+let cdiff_dip_din_ff = (cnet[2] - cnet[3]) * 1e15
+let cdiff_lp_ln_ff = (cnet[4] - cnet[5]) * 1e15
+
 * FIGURES
 if bad > 0
   echo failed measures: $&bad
   quit 1
 end
-print decision_ns hold_errors thr_err_mv sa_avg_ua
+print decision_ns hold_errors thr_err_mv cdiff_gp_gn_ff cdiff_dip_din_ff cdiff_lp_ln_ff sa_avg_ua
 .endc
 
 .end
