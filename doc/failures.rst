@@ -292,3 +292,18 @@ Mixer switch too resistive in the middle of the signal range
   extracted). On the schematic vga_dc at tt kept its gains (0.3649 and 2.3843) and its largest
   ratio (1.2812), the first gain step at fs_hot and ff_hot_low stayed at 1.280 and 1.284, and vga_ac
   at ss_hot rose from 45.7 to 50.9 MHz.
+
+Comparator threshold moved by unequal inner wiring
+--------------------------------------------------
+
+- Seen: the first extraction of dt_sa read a threshold error of 4.90 mV at tt, against 1.74 mV on the
+  schematic (sa deck, dt_sa extracted). The deck's capacitance probe read dip - din = +0.56 fF and
+  lp - ln = +0.20 fF.
+- Cause: the tail track ran beside the dip track only, and the crossing of lp lay on met1 beside the
+  clock's gate stubs. A femtofarad on one drain of the input pair or on one latch node moves the
+  threshold by about 5 mV at 0.4 V.
+- Fix: the tracks below the input pair run VSS, dip, tail, din, VSS with stubs of equal length, the
+  clock track sits at the bottom of its channel under a VSS track, and lp and ln change sides in two
+  twists that cross on opposite metals. The differences are now -0.13 fF and -0.007 fF and the error
+  2.09 mV at tt, 2.17 mV at worst (ff_cold), with gp - gn at +0.46 to +0.60 fF, where the threshold is
+  least sensitive (signoff/dt_sa.toml, extracted).
