@@ -44,12 +44,20 @@ xi2 pnb 0 0 vdd vdd pnbl sky130_fd_sc_hd__inv_1
 xrp1 mixp rp1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrp2 rp1 rp2 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrp3 rp2 rp3 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
-xrp4 rp3 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp4 rp3 rp4 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp5 rp4 rp5 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp6 rp5 rp6 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp7 rp6 rp7 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrp8 rp7 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn1 mixn rn1 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn2 rn1 rn2 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
 xrn3 rn2 rn3 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
-xrn4 rn3 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
-xpb ibias_ota ibias_ota sb vdd sky130_fd_pr__pfet_01v8 L=6 W=48 nf=2 m=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xrn4 rn3 rn4 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn5 rn4 rn5 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn6 rn5 rn6 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn7 rn6 rn7 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xrn8 rn7 mid 0 sky130_fd_pr__res_high_po W=1.41 L=107.35
+xpb ibias_ota ibias_ota sb vdd sky130_fd_pr__pfet_01v8 L=6 W=48 nf=4 m=2 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xrb sb vdd 0 sky130_fd_pr__res_high_po W=1.41 L=102.98 m=2
 .ends
 xload vdd outp outn mixp mixn mid ibias_ota pn pnb core_load

@@ -1,0 +1,492 @@
+source layout/shapes.tcl
+cell_begin dt_integ
+
+# GRID
+set pitch 0.6           ;# met2 track pitch
+set gap 0.45            ;# terminal metal to the first track
+set bus_x 185.0         ;# left edge of the met3 bus
+set column_pitch 0.8
+# Quiet nets separate the two halves' inputs, fold nodes, first-stage outputs and outputs, whose
+# coupling the differential loop sees twice.
+set bus_order {
+    VSS inp vbn xp VDD xn vbnd inn rst rstb vcmo ibias_ota spb spn1 spn2 snd spc vbnc ncb vbpc pcb
+    tail foldp stp stage1p sinkp ssp ssn sinkn stage1n stn foldn cms cmsp cmsn zp sop outp etail outn
+    son zn
+}
+set inputs {VDD VSS inp inn rst vcmo ibias_ota}
+set outputs {outp outn}
+set inner {xp xn cms cmsp cmsn}     ;# labelled for the loop bench
+
+
+proc column {net} {
+    set index [lsearch -exact $::bus_order $net]
+    if {$index < 0} { error "no bus column for $net" }
+    expr {$::bus_x + 0.4 + $index * $::column_pitch}
+}
+
+
+# Left end of a row that ends at the bus, so its tracks stay short
+proc flush {elements spacing} {
+    set total [expr {-$spacing}]
+    foreach element $elements {
+        set total [expr {$total + [dict get [shape $element 0.0 0.0] width] + $spacing}]
+    }
+    expr {$::bus_x - 2.5 - $total}
+}
+
+
+# SHAPES FOR SHAPES.TCL
+# The via from met4 to met5, and a stack from met5 down to a met3 column.
+proc via4 {x y} { square v4 $x $y 0.59 }
+
+proc drop {x y} {
+    via4 $x $y
+    square m4 $x $y 0.7
+    via3 $x $y
+}
+
+
+# ELEMENTS
+# {n|p|nl|pl NAME W L NF GATE STRIPES} with the stripes' nets from the left, or {r NAME W L TOP
+# BOTTOM}. A MOS dummy has the gate "-" and is tied on met1 to its first stripe's net. The row
+# line y is a MOS's diffusion top or a resistor's body centre; stubs are {x from net}.
+proc shape {element x y} {
+    if {[lindex $element 0] eq "r"} {
+        lassign $element kind name w l top bottom
+        set body [expr {($l - 0.16) / 2.0}]   ;# the generator draws the body 0.16 um short
+        set centre [expr {$x + $w / 2.0}]      ;# contact heads 2.13 um long
+        return [dict create width $w origin [list $centre $y] \
+                    top [expr {$y + $body + 2.13}] bottom [expr {$y - $body - 2.13}] \
+                    up [list [list $centre [expr {$y + $body + 1.5}] $top]] \
+                    down [list [list $centre [expr {$y - $body - 1.5}] $bottom]]]
+    }
+    lassign $element kind name w l nf gate stripes
+    set nmos [string match n* $kind]
+    set finger [expr {$l + 0.29}]
+    set width [expr {$l < 0.25 ? 0.73 : $nf * $finger + 0.29}]
+    set first [expr {$x + $width / 2.0 - $nf * $finger / 2.0}]
+    set last [expr {$first + $nf * $finger}]
+    set gate_top [expr {$y + ($nmos ? 0.39 : 0.435)}]   ;# gate contact met1, 0.23 um tall
+    set stripe [expr {$y - $w + min(0.3, $w / 2.0)}]
+    set up {}
+    set down {}
+    if {$gate eq "-"} {
+        lappend down [list $first $stripe [lindex $stripes 0]]
+    } else {
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend up [list [expr {$first + ($k + 0.5) * $finger}] [expr {$gate_top - 0.23}] $gate]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend down [list [expr {$first + $k * $finger}] $stripe [lindex $stripes $k]]
+        }
+    }
+    set lift [expr {$nmos ? 0.155 : 0.18}]   ;# cell origin above the diffusion centre
+    dict create width $width origin [list [expr {$x + $width / 2.0}] [expr {$y - $w / 2.0 + $lift}]] \
+        top $gate_top bottom [expr {$y - $w}] up $up down $down first $first last $last
+}
+
+# ROWS
+# Every net of a row gets a met2 track above the row (gates, top ends) or below it (stripes,
+# bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run right
+# to their bus columns.
+proc keys {stubs} {
+    set keys {}
+    foreach stub $stubs {
+        set key [lindex [split [lindex $stub 2] :] 0]
+        if {$key ni $keys} { lappend keys $key }
+    }
+    return $keys
+}
+
+proc row {x top spacing elements} {
+    global pitch gap
+    set lefts {}
+    set up {}
+    set down {}
+    set high -1e9
+    set low 1e9
+    set cursor $x
+    foreach element $elements {
+        set geometry [shape $element $cursor 0.0]
+        lappend lefts $cursor
+        lappend up {*}[dict get $geometry up]
+        lappend down {*}[dict get $geometry down]
+        set high [expr {max($high, [dict get $geometry top])}]
+        set low [expr {min($low, [dict get $geometry bottom])}]
+        set cursor [expr {$cursor + [dict get $geometry width] + $spacing}]
+    }
+    set above [keys $up]
+    set below [keys $down]
+    set y [expr {$top - $high - ([llength $above] ? $gap + ([llength $above] - 1) * $pitch + 0.35 : 0.3)}]
+
+    # devices
+    foreach element $elements left $lefts {
+        set geometry [shape $element $left $y]
+        lassign [dict get $geometry origin] origin_x origin_y
+        if {[lindex $element 0] eq "r"} {
+            place [unit r {*}[lrange $element 2 3]] [lindex $element 1] $origin_x $origin_y
+            continue
+        }
+        lassign $element kind name w l nf gate
+        place [unit $kind $w $l $nf] $name $origin_x $origin_y
+        if {$gate eq "-"} {
+            rect m1 [expr {[dict get $geometry first] - 0.115}] [expr {$y - min(0.3, $w / 2.0)}] \
+                [expr {[dict get $geometry last] + 0.115}] [dict get $geometry top]
+        }
+    }
+
+    # stubs and vias
+    set levels {}
+    set index 0
+    foreach key $above {
+        dict set levels up:$key [expr {$y + $high + $gap + $index * $pitch}]
+        incr index
+    }
+    set index 0
+    foreach key $below {
+        dict set levels down:$key [expr {$y + $low - $gap - $index * $pitch}]
+        incr index
+    }
+    set runs {}
+    foreach side {up down} stubs [list $up $down] {
+        foreach stub $stubs {
+            lassign $stub stub_x from net
+            set from [expr {$from + $y}]
+            set level [dict get $levels $side:[lindex [split $net :] 0]]
+            if {$side eq "up"} {
+                rect m1 [expr {$stub_x - 0.13}] $from [expr {$stub_x + 0.13}] [expr {$level + 0.2}]
+            } else {
+                rect m1 [expr {$stub_x - 0.13}] [expr {$level - 0.2}] [expr {$stub_x + 0.13}] $from
+            }
+            via1 $stub_x $level
+            dict lappend runs [list $net $level] $stub_x
+        }
+    }
+
+    # tracks
+    dict for {run xs} $runs {
+        lassign $run net level
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.35}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]
+        if {[string first : $net] < 0} {
+            set bus [column $net]
+            set right [expr {$bus + 0.35}]
+            via2 $bus $level
+            lappend ::taps($net) $level
+            lappend ::crossings [list $net $level]
+        }
+        rect m2 $left [expr {$level - 0.15}] $right [expr {$level + 0.15}]
+    }
+
+    set ::row_right [expr {max($::row_right, $cursor - $spacing)}]
+    expr {$y + $low - ([llength $below] ? $gap + ([llength $below] - 1) * $pitch + 0.35 : 0.3)}
+}
+
+proc pattern {pattern legend} {
+    set elements {}
+    foreach letter [split [string map {" " ""} $pattern] ""] {
+        set fields [lassign [dict get $legend $letter] prefix kind]
+        dict incr ::counts $prefix
+        lappend elements [list $kind ${prefix}_[dict get $::counts $prefix] {*}$fields]
+    }
+    return $elements
+}
+
+# Series strings, each through its letter's segments from left to right, with both ends on the
+# side the string names
+proc resistors {prefix pattern width length strings} {
+    set letters [split [string map {" " ""} $pattern] ""]
+    set total [dict create]
+    foreach letter $letters { dict incr total $letter }
+    set count [dict create]
+    set elements {}
+    foreach letter $letters {
+        dict incr count $letter
+        set k [dict get $count $letter]
+        set name ${prefix}_$letter$k
+        if {$letter eq "D"} {
+            lappend elements [list r $name $width $length VSS VSS]
+            continue
+        }
+        lassign [dict get $strings $letter] first last side
+        set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
+        set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
+        if {($k % 2 == 1) == ($side eq "top")} {
+            lappend elements [list r $name $width $length $before $after]
+        } else {
+            lappend elements [list r $name $width $length $after $before]
+        }
+    }
+    return $elements
+}
+
+# BLOCKS
+# Rows in a tap ring, p+ to VSS or n+ in an n-well to VDD. The ring's supply tracks land on it.
+proc block_begin {x top} {
+    set ::block_x $x
+    set ::block_top $top
+    set ::row_right $x
+    set ::crossings {}
+    set ::strips {}
+}
+
+# A tap strip between two rows keeps every diffusion within 15 um of a tap of the block's kind
+# (LU.2, LU.3).
+proc strip {top} {
+    lappend ::strips [expr {$top - 0.6}]
+    expr {$top - 1.2}
+}
+
+proc block_end {bottom kind} {
+    set x1 [expr {$::block_x - 1.4}]
+    set x2 [expr {$::row_right + 1.4}]
+    set y1 [expr {$bottom - 1.0}]
+    set y2 [expr {$::block_top + 1.0}]
+    if {$kind eq "p"} {
+        ring $x1 $y1 $x2 $y2 nsd nsc
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        set supply VDD
+    } else {
+        ring $x1 $y1 $x2 $y2 psd psc
+        set supply VSS
+    }
+    lassign [expr {$kind eq "p" ? {nsd nsc} : {psd psc}}] tap contact
+    foreach level $::strips {
+        rect $tap $x1 [expr {$level - 0.3}] $x2 [expr {$level + 0.3}]
+        rect $contact [expr {$x1 + 0.7}] [expr {$level - 0.085}] [expr {$x2 - 0.7}] [expr {$level + 0.085}]
+        rect li [expr {$x1 + 0.135}] [expr {$level - 0.165}] [expr {$x2 - 0.135}] [expr {$level + 0.165}]
+    }
+    foreach crossing $::crossings {
+        lassign $crossing net level
+        if {$net eq $supply} { via1 [expr {$x2 - 0.3}] $level }
+    }
+    if {$x2 > $::bus_x - 1.0} { error "block reaches into the bus at x = $x2" }
+    set ::block_box [list $x1 $y1 $x2 $y2]
+    expr {$y1 - ($kind eq "p" ? 3.0 : 2.5)}
+}
+
+# PMOS
+# The 48/6 units as four 12 um fingers: the fold sources MTP, MTN (T, t) and the output loads MOP,
+# MON (O, o) interdigitated per pair, then the bias units MPN1, MPN2, MPCN (1, 2, C) between the two
+# units of the diode MPB (B). Below them the cascodes, the reset switches and the rstb inverter.
+set legend {
+    D {mdp p 12 6 1 - {VDD VDD}}
+    B {mpb p 12 6 4 ibias_ota {spb ibias_ota spb ibias_ota spb}}
+    1 {mpn1 p 12 6 4 ibias_ota {spn1 vbn spn1 vbn spn1}}
+    2 {mpn2 p 12 6 4 ibias_ota {spn2 vbnd spn2 vbnd spn2}}
+    C {mpcn p 12 6 4 ibias_ota {spc vbnc spc vbnc spc}}
+    T {mtp p 12 6 4 ibias_ota {stp foldp stp foldp stp}}
+    t {mtn p 12 6 4 ibias_ota {stn foldn stn foldn stn}}
+    O {mop p 12 6 4 ibias_ota {sop outp sop outp sop}}
+    o {mon p 12 6 4 ibias_ota {son outn son outn son}}
+}
+set top 0.0
+block_begin 2.0 $top
+set next [row 2.0 $top 0.42 [pattern "D T t t T T t D" $legend]]
+set next [strip $next]
+set next [row 2.0 $next 0.42 [pattern "D O o o O O o D" $legend]]
+set next [strip $next]
+set next [row 2.0 $next 0.42 [pattern "D B 1 2 C B D" $legend]]
+set next [strip $next]
+set elements {
+    {p mcp 8 1 1 vbpc {foldp stage1p}}
+    {p mcn 8 1 1 vbpc {foldn stage1n}}
+    {p mpcb 10 1 1 vbpc {pcb vbpc}}
+    {p minp 1.3 0.15 1 rst {VDD rstb}}
+    {pl mrip 4 0.35 1 rstb {xp xn}}
+    {pl mrop 20 0.35 1 rstb {outp outn}}
+}
+set next [row 2.0 $next 0.6 $elements]
+set top [block_end $next p]
+
+# INPUT PAIR
+# M1P (A) and M1N (B), 24 fingers of 10/2 each on its own diffusion, in two rows with the
+# pattern turned over in the second, so both centroids sit at the centre; dummies at every end.
+set legend {
+    D {mdi n 10 2 1 - {VSS VSS}}
+    A {m1p n 10 2 1 xp {tail foldp}}
+    B {m1n n 10 2 1 xn {tail foldn}}
+}
+set first [pattern "D ABBAABBAABBAABBAABBAABBA D" $legend]
+set second [pattern "D BAABBAABBAABBAABBAABBAAB D" $legend]
+set x [flush $first 0.42]
+block_begin $x $top
+set next [row $x $top 0.42 $first]
+set next [strip $next]
+set next [row $x $next 0.42 $second]
+set top [block_end $next n]
+
+# NMOS
+# The vbn mirror (MNB, the tail MT, MNPC, MET), then the sinks with their reference between
+# them, the CMFB pair either side of MEA, the cascodes, the output devices and the switches.
+set mirror {
+    {n mnb 8 4 2 vbn {VSS vbn VSS}}
+    {n mt 15.5 4 4 vbn {VSS tail VSS tail VSS}}
+    {n mnpc 8 4 2 vbn {VSS vbpc VSS}}
+    {n met 12.8 4 2 vbn {VSS etail VSS}}
+}
+set elements {
+    {n msp 5.6 8 1 vbnd {ssp sinkp}}
+    {n mnbd 8 8 1 vbnd {snd vbnd}}
+    {n msn 5.6 8 1 vbnd {ssn sinkn}}
+    {n mep 4 8 1 vcmo {etail foldp}}
+    {n mea 8 8 1 cms {etail VDD}}
+    {n men 4 8 1 vcmo {etail foldn}}
+    {n mcnp 4 1 1 vbnc {sinkp stage1p}}
+    {n mncb 5 1 1 vbnc {ncb vbnc}}
+    {n mcnn 4 1 1 vbnc {sinkn stage1n}}
+    {n m2p 4 0.5 1 stage1p {VSS outp}}
+    {n m2n 4 0.5 1 stage1n {VSS outn}}
+    {nl mrin 2 0.15 1 rst {xn xp}}
+    {nl mron 10 0.15 1 rst {outn outp}}
+    {nl mrs 2 0.15 1 rst {stage1n stage1p}}
+    {n minn 0.65 0.15 1 rst {VSS rstb}}
+}
+set x [flush $elements 0.6]
+block_begin $x $top
+set next [row [flush $mirror 0.6] $top 0.6 $mirror]
+set next [strip $next]
+set next [row $x $next 0.6 $elements]
+set top [block_end $next n]
+
+# RESISTORS
+# One row of 1.41 um segments: the PMOS source resistors, 102.98 um, one segment each, the fold and
+# load pairs interdigitated; the bias strings RNBD, RNCB, RPCB (E, F, G) in 85.64 um segments, the
+# sink pair RSP, RSN (S, s) in 91.86 um and the nulling pair RZP, RZN; then, next to the bus, R_int of
+# both sides (P, N) and the four sense halves (A, a outer, B, b inner) in 107.35 um segments,
+# interdigitated per pair. Every group lies between dummies.
+set strings {
+    P {inp xp top}
+    N {inn xn top}
+    A {outp cmsp top}
+    a {outn cmsn top}
+    B {cmsp cms top}
+    b {cmsn cms top}
+}
+set elements {{r ru_D1 1.41 102.98 VSS VSS}}
+set sources {B spb 1 spn1 2 spn2 C spc T stp t stn O sop o son}
+set count 0
+foreach letter [split "B12CTttTTtOooOOoB" ""] {
+    lappend elements [list r ru_[incr count] 1.41 102.98 VDD [dict get $sources $letter]]
+}
+lappend elements {r ru_D2 1.41 102.98 VSS VSS}
+set strings {
+    E {snd VSS top}
+    F {ncb VSS top}
+    G {VDD pcb top}
+}
+lappend elements {*}[resistors rb "D EEE FFFFFF GGGGG" 1.41 85.64 $strings]
+set strings {
+    S {ssp VSS top}
+    s {ssn VSS top}
+}
+lappend elements {*}[resistors rk "SssSSssS" 1.41 91.86 $strings]
+lappend elements {r rz_p 1.41 76.95 stage1p zp} {r rz_n 1.41 76.95 stage1n zn} {r rb_D2 1.41 85.64 VSS VSS}
+set strings {
+    P {inp xp top}
+    N {inn xn top}
+    A {outp cmsp top}
+    a {outn cmsn top}
+    B {cmsp cms top}
+    b {cmsn cms top}
+}
+lappend elements {*}[resistors rs "D PNNPPNNPPNNPPNNP AaaAAa BbbBBb D" 1.41 107.35 $strings]
+set x [flush $elements 0.48]
+block_begin $x $top
+set next [row $x $top 0.48 $elements]
+block_end $next r
+set edge [expr {[lindex $::block_box 1] - 0.4}]
+
+# MIM ARRAY
+# C_int of both sides (A = CIP, B = CIN) and C_c (P = CCP, N = CCN) in 18.52 um units inside a
+# ring of dummies (D), A and B on one centroid. Bottom plates reach one met3 rail in each gap, outn
+# and outp in turn, so the two outputs never run side by side; top plates reach met5 rails over the
+# row. A dummy's plates are joined on met4 and tied to VSS.
+set array {
+    "D D D D D D"
+    "D A B P N D"
+    "D N P B A D"
+    "D P N A B D"
+    "D B A D D D"
+    "D D D D D D"
+}
+set plates {A {xp outn} B {xn outp} P {zp outp} N {zn outn} D {VSS VSS}}
+set rails {xp -6.4 zn -3.2 VSS 0.0 zp 3.2 xn 6.4}    ;# each input beside the Miller node of the other half
+set cap_pitch_x 23.5
+set cap_pitch_y 23.0     ;# rails 1.34 um from every capm (capm.11)
+set cap_x0 [expr {[column outn] + 6.0}]
+set cap_top 0.0
+set unit_cell [unit c 18.52]
+set rail_left [expr {$cap_x0 - 2.0}]
+foreach line $array r {0 1 2 3 4 5} {
+    set cy [expr {$cap_top - 9.46 - $r * $cap_pitch_y}]
+    set reach {}
+    foreach letter $line c {0 1 2 3 4 5} {
+        set cx [expr {$cap_x0 + 10.19 + $c * $cap_pitch_x}]
+        place $unit_cell c_$r$c $cx $cy
+        lassign [dict get $plates $letter] top_net bottom_net
+        set plate_x [expr {$cx - 0.73}]
+        set rail_y [expr {$cy + [dict get $rails $top_net]}]
+        via4 $plate_x $rail_y
+        dict lappend reach $top_net $plate_x
+        if {$letter eq "D"} {
+            rect m4 [expr {$cx + 8.0}] [expr {$cy - 1.0}] [expr {$cx + 10.0}] [expr {$cy + 1.0}]
+            continue
+        }
+        if {($bottom_net eq "outn") == ($r % 2 == 1)} {
+            set rail_y [expr {$cy + $cap_pitch_y / 2.0}]
+            rect m3 [expr {$cx - 1.0}] [expr {$cy + 9.3}] [expr {$cx + 1.0}] [expr {$rail_y + 0.5}]
+        } else {
+            set rail_y [expr {$cy - $cap_pitch_y / 2.0}]
+            rect m3 [expr {$cx - 1.0}] [expr {$rail_y - 0.5}] [expr {$cx + 1.0}] [expr {$cy - 9.3}]
+        }
+        dict lappend bottoms [list $bottom_net $rail_y] $cx
+    }
+    dict for {net xs} $reach {
+        set rail_y [expr {$cy + [dict get $rails $net]}]
+        set x [column $net]
+        rect m5 [expr {$x - 0.8}] [expr {$rail_y - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$rail_y + 0.8}]
+        drop $x $rail_y
+        lappend taps($net) $rail_y
+    }
+}
+dict for {run xs} $bottoms {
+    lassign $run net y
+    rect m3 $rail_left [expr {$y - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] [expr {$y + 0.5}]
+    via3 [expr {$rail_left + 0.4}] $y
+    set x [column $net]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$rail_left + 0.7}] [expr {$y + 0.3}]
+    via3 $x $y
+    lappend taps($net) $y
+}
+set cap_bottom [expr {$cap_top - 6 * $cap_pitch_y}]
+
+# BUS AND PORTS
+# Each input runs down its column to the cell's bottom edge and each output up to its top edge,
+# where they are labelled. The nets that the loop bench reaches are labelled on their columns.
+set top_edge [expr {$cap_top + 2.0}]
+set edge [expr {min($edge, $cap_bottom - 2.0)}]
+foreach net $bus_order {
+    set x [column $net]
+    set low [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.2}]
+    if {$net in $inputs} { set low $edge }
+    if {$net in $outputs} { set high $top_edge }
+    set high [expr {max($high, $low + 1.0)}]     ;# met3 area (m3.6)
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    if {$net in $inputs} {
+        box [um [expr {$x - 0.2}]]um [um $low]um [um [expr {$x + 0.2}]]um [um [expr {$low + 0.4}]]um
+        label $net s m3
+    }
+    if {$net in $outputs} {
+        box [um [expr {$x - 0.2}]]um [um [expr {$high - 0.4}]]um [um [expr {$x + 0.2}]]um [um $high]um
+        label $net n m3
+    }
+    if {$net in $inner} {
+        set middle [expr {($low + $high) / 2.0}]
+        box [um [expr {$x - 0.2}]]um [um [expr {$middle - 0.2}]]um [um [expr {$x + 0.2}]]um [um [expr {$middle + 0.2}]]um
+        label $net c m3
+    }
+}
+
+cell_end dt_integ
