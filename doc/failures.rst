@@ -307,3 +307,37 @@ Comparator threshold moved by unequal inner wiring
   twists that cross on opposite metals. The differences are now -0.13 fF and -0.007 fF and the error
   2.09 mV at tt, 2.17 mV at worst (ff_cold), with gp - gn at +0.46 to +0.60 fF, where the threshold is
   least sensitive (signoff/dt_sa.toml, extracted).
+
+Integrator margin lost to coupling between its halves
+-----------------------------------------------------
+
+- Seen: the first extraction of dt_integ gave a differential phase margin of 64.5 deg at tt and
+  60.9 deg at ff_cold, against 81.7 deg on the schematic (loop deck, dt_integ extracted).
+- Cause: the xp and xn tracks and bus columns ran side by side, as did outp and outn, and both output
+  rails shared each gap of the MIM array, which put 139 fF between xp and xn and 100 fF between outp
+  and outn. That cross coupling feeds each half's output back into the other half's input.
+- Fix: quiet columns between the two halves, the input pair, NMOS and resistor rows ending at the bus,
+  one output rail in each gap of the array, outn and outp in turn, and each input's met5 rail beside
+  the other half's Miller node rather than its own output. The couplings fell to 60 and 51 fF, and the
+  margin is 68.7 deg at tt and 65.1 deg at ff_cold on the extraction.
+
+Loop deck passing with a missing injection net
+----------------------------------------------
+
+- Seen: with the sense midpoint cmsp removed the loop deck still exited 0 and printed a common-mode
+  margin of 74.7 deg (loop deck, schematic), as the old deck had printed 68.28 deg at ff_cold with the
+  kit resistor's head node removed.
+- Cause: a floating current source on a missing node does not make the operating point fail, and a
+  measure that fails keeps the value of the one before it.
+- Fix: every measure starts from a value it cannot reach, the solved C_int and sense-resistor half are
+  checked against a range, and the deck exits 1 otherwise. Removing cmsp, cms or xp each ends the run
+  with exit 1. The deck also solves C_int from its two injections rather than reading it inside the
+  kit's MIM, and its common-mode injection sits on the labelled midpoints of the split sense resistors.
+
+PMOS diffusion too far from its well tap
+----------------------------------------
+
+- Seen: LU.3 errors in the first drawing of dt_integ, p+ diffusion up to 16.4 um from an n-tap.
+- Cause: each 48/6 PMOS unit was one 24 um finger pair, taller than the rule allows between taps.
+- Fix: every unit is four 12 um fingers (nf=4 in the schematic too), with n-tap strips between the
+  PMOS rows.
