@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design by reviewers with no part in it, who worked concrete cases
 through it. A second reading of the plan and the specification added SR1. After the first cut, the
 new parts of the plan (mismatch, layout, model, logic flow, datasheet) were reviewed the same way,
-which gave DR11 to DR20. Each finding is listed with its failing case, its severity, the fix and the
+which gave DR11 to DR20. The third round, DR21 to DR34, read the plan for every block drawn, the
+macro and the multi-channel mode, and the three leaves as schematics before they were drawn. Each finding is listed with its failing case, its severity, the fix and the
 test or run that covers it. Runs named here are benches of ``signoff/dawn_trim.toml`` unless stated
 otherwise. A part that is not built yet is said to be so, and its rows stand in ``signoff/pending``.
 
@@ -186,3 +187,105 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - minor
      - The picture is drawn from Tcl where a route works.
      - The layout picture's generator and the README's note on it.
+   * - DR21
+     - Chip 127 is low in every code, so each sensor adds 0 or its whole step to the VGA input and
+       four sensors of one sign put 100 mV on it at 25 mV steps, 160 mV at 40 mV. The planned
+       multi-lane frames never ran all signs equal.
+     - serious
+     - The sum of the steps on one line is held to 100 mV, the trim runs with every sensor sending
+       the same sign, and the model fails outside its table.
+     - Comes with the multi-channel mode (the multi bench's + + + + frame, row sym_min_v); not
+       built yet.
+   * - DR22
+     - With R_int at 100 kOhm four lanes on the VGA pull G(15) at ss_cold to about 1.84, and no
+       bench loaded the VGA with four lanes.
+     - serious
+     - R_int is 200 kOhm a side (eight 1.41/107.35 segments) and C_int four 18.52 um MIM units a
+       side, so R_int C_int stays at 0.572 us (ramp at tt, schematic). This was done before
+       dt_integ was drawn.
+     - vga_dc4 at every corner (rows vga_gain_lowest_four_lanes and vga_gain_highest_four_lanes);
+       every row of the channel rerun on the new values in the whole run. The multi bench at
+       ss_cold comes with the multi-channel mode.
+   * - DR23
+     - Each dt_sa draws (V_ref - V_lane)/1 MOhm from its references, so four lanes on one pair move
+       each other's thresholds by about 1.6 mV a lane through 2 kOhm.
+     - serious
+     - References of dt_ana4 from at most 500 Ohm, stated in the datasheet, and the model's
+       comparators carry the loading term.
+     - Comes with the multi-channel mode (sa4 bench and its row); not built yet.
+   * - DR24
+     - The loop bench injected the common-mode current inside the kit's sense resistor, a node that
+       a flat extraction renumbers away.
+     - serious
+     - Each sense resistor is two strings with a labelled midpoint (cmsp, cmsn); the deck injects
+       only at xp, xn and the midpoints and fails when one is missing.
+     - The loop bench on the extracted dt_integ (rows integrator_stability_dm and _cm, and
+       dt_integ's locked row in signoff/dt_integ.toml).
+   * - DR25
+     - One OTA bias output of dt_core would starve four lanes to a quarter each.
+     - serious
+     - dt_bias has four sinks (MO0 to MO3, 16 units of 2/4 each) in the common-centroid array of
+       dt_core, one output a lane; dt_ana uses the first and leaves the others open.
+     - signoff/dt_core.toml (LVS of the four outputs); the power bench prints the open outputs'
+       largest voltage (open_ota_mv), which shows they draw nothing, beside channel_mw; the loop
+       bench biases dt_integ from dt_core's first output. The per-lane current print comes with the
+       multi bench.
+   * - DR26
+     - 41 of 49 rows read "met on the schematic" because dt_mixer, dt_integ and dt_sa were not
+       drawn.
+     - serious
+     - dt_mixer, dt_integ and dt_sa are drawn, each signed off in its own configuration, and listed
+       with their layouts in the main configuration, with the benches' kit cells on the kit's
+       extracted layout.
+     - The whole run's table (spec/table.md); signoff/dt_sa.toml, dt_mixer.toml and
+       dt_integ.toml.
+   * - DR27
+     - The four-lane power frame never reached code 15.
+     - minor
+     - The multi bench ends with a frame at code 15.
+     - Comes with the multi-channel mode (row channel_mw of the multi bench); not built yet.
+   * - DR28
+     - The code-set rules missed pair products, and their known answers were wrong.
+     - minor
+     - The rules are pair and triple products, with recomputed known answers.
+     - Comes with the multi-channel mode (tests of scripts/codes.tcl); not built yet.
+   * - DR29
+     - The multi bench at three corners with a trim each would take about 64 CPU-minutes.
+     - minor
+     - The trim runs at tt only, ss_cold runs two short frames at code 15.
+     - Comes with the multi-channel mode; the CI time of each landing in doc/corners.rst.
+   * - DR30
+     - The loop bench read C_int inside the kit's MIM, and with the injection node removed it still
+       exited 0 and printed 68.28 deg at ff_cold.
+     - serious
+     - C_int is solved from the deck's two injections, every measure is range-checked and a failed
+       one ends the run with exit 1.
+     - The loop bench on the extracted dt_integ; removing cmsp, cms or xp each ends the deck with
+       exit 1 (design failures).
+   * - DR31
+     - dt_sa's threshold moves 5 to 18 mV per femtofarad on its inner nets, against the 10 mV row.
+     - serious
+     - ABBA input fingers with equal drain strips between the dummies, latch and inverters mirrored
+       about the axis, clk on the axis over a VSS shield, lp and ln twisted. The sa deck prints the
+       capacitance differences of gp/gn, dip/din and lp/ln beside the threshold.
+     - sa on the extracted dt_sa at every corner (dt_sa's locked row, and the main configuration's
+       comparator rows): 1.82 to 2.17 mV, with dip - din at -0.13 to -0.15 fF and lp - ln at
+       -0.007 fF.
+   * - DR32
+     - The schematics were not in drawn form: resistor bars up to 650 um, single wide fingers, two
+       MIM unit sizes.
+     - minor
+     - Every resistor is a string of equal segments whose lengths absorb the heads, wide devices are
+       equal fingers, and C_int and C_c share one MIM unit.
+     - LVS of each leaf in its own configuration.
+   * - DR33
+     - MDA and MDB shared the pins' rail beside the input pair, and dt_integ had no dummies.
+     - minor
+     - Every dummy is on its own diffusion with all pins on one rail, and dummy MIM units have both
+       plates on VSS.
+     - LVS of dt_sa and dt_integ, which drops them.
+   * - DR34
+     - R_int at 200 kOhm raises the output noise estimate by about 10%.
+     - minor
+     - The estimate joins the window comparator's error total of DR12 (below).
+     - The noise bench (out_noise_rms_uv) in the whole run.

@@ -6,16 +6,17 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable drawn {dt_core}
+    variable drawn {dt_core dt_mixer dt_integ dt_sa}
 
     # Blocks that each bench simulates; model and logic benches name what they run instead, and a
     # bench whose figures come from different runs gives them by figure, first match first.
     variable benches {
         vga_dc     {blocks {dt_core dt_mixer dt_integ}}
+        vga_dc4    {blocks {dt_core dt_mixer dt_integ}}
         vga_ac     {blocks {dt_core dt_mixer dt_integ}}
         channel    {blocks {dt_core dt_mixer dt_integ dt_sa}}
         power      {blocks {dt_core dt_mixer dt_integ dt_sa}}
-        loop       {blocks {dt_bias dt_mixer dt_integ}}
+        loop       {blocks {dt_core dt_mixer dt_integ}}
         startup    {blocks {dt_core dt_integ}}
         sa         {blocks {dt_sa}}
         drift      {blocks {dt_core dt_mixer dt_integ dt_sa}}
@@ -26,7 +27,7 @@ namespace eval datasheet {
         noise      {blocks {dt_core dt_mixer dt_integ dt_sa}}
         core       {blocks {dt_core}}
         trim       {model "model"}
-        agree      {model "model, and dt_core extracted, dt_mixer, dt_integ and dt_sa schematic"}
+        agree      {model "model, and dt_core, dt_mixer, dt_integ and dt_sa extracted"}
         mc         {figures {
                         offset_* {blocks {dt_sa}}
                         vos_mv   {blocks {dt_core dt_mixer dt_integ dt_sa}}
@@ -670,8 +671,8 @@ proc datasheet::results_section {runs} {
     set text [datasheet::heading Results]
     append text "Each row is held at every corner it names, and a blank cell is a corner at which it is not held. "
     append text "Mismatch rows give their statistic over the seeds at tt. "
-    append text "The source says what was simulated: dt_core is its extracted layout (capacitance only) wherever a bench holds it, "
-    append text "every other block of a transistor bench is its schematic with estimated wire loads between the blocks, "
+    append text "The source says what was simulated: every block of a transistor bench is its extracted layout (capacitance only), "
+    append text "and so are the benches' kit cells, with estimated wire loads on the nets between the blocks until the macro is drawn, "
     append text "and the model is the real-number model with its parameters from block runs at the same corner. "
     append text "A pending row is not met or not built yet and stands in ``signoff/pending`` with the reason given.\n\n"
     set header [concat Row Limit $corners Status Source Run]
@@ -706,13 +707,15 @@ proc datasheet::intro_section {} {
     append text "on cap_mim_m3_1 with resistive-sense common-mode feedback.\n\n"
     set rows {
         {dt_core "bias, current sink and VGA" "drawn in Magic, extracted (capacitance only)"}
-        {dt_mixer "transmission-gate quad" "schematic"}
-        {dt_integ "active-RC integrator with CMFB" "schematic"}
-        {dt_sa "StrongARM comparator with SR latch (two)" "schematic"}
+        {dt_mixer "transmission-gate quad" "drawn in Magic, extracted (capacitance only)"}
+        {dt_integ "active-RC integrator with CMFB" "drawn in Magic, extracted (capacitance only)"}
+        {dt_sa "StrongARM comparator with SR latch (two)" "drawn in Magic, extracted (capacitance only)"}
         {dt_trim "trim search, SystemVerilog" "RTL"}
     }
     append text [datasheet::list_table {Block Function View} $rows {15 45 40}]
-    append text [datasheet::figure dt_core_layout.png "dt_core as drawn by ``layout/dt_core.tcl``, pictured by ``make layout-png``." 50%]
+    foreach cell {dt_core dt_integ dt_mixer dt_sa} {
+        append text [datasheet::figure ${cell}_layout.png "$cell as drawn by ``layout/$cell.tcl``, pictured by ``make layout-png``." 50%]
+    }
     return $text
 }
 

@@ -70,11 +70,20 @@ expect_error datasheet.log_missing_figure {datasheet::log_figures [write_file ru
 expect_error datasheet.log_garbled {datasheet::log_figures [write_file run.log "out_noise_rms_uv = nan\n"] {out_noise_rms_uv}} "*not a number*"
 
 # SOURCES
-expect datasheet.source_channel {datasheet::source channel} "dt_core extracted, dt_mixer, dt_integ and dt_sa schematic"
-expect datasheet.source_loop {datasheet::source loop} "dt_bias, dt_mixer and dt_integ schematic"
+expect datasheet.source_channel {datasheet::source channel} "dt_core, dt_mixer, dt_integ and dt_sa extracted"
+proc source_with_drawn {drawn bench} {
+    set saved $::datasheet::drawn
+    set ::datasheet::drawn $drawn
+    set source [datasheet::source $bench]
+    set ::datasheet::drawn $saved
+    return $source
+}
+expect datasheet.source_mixed {source_with_drawn {dt_core} channel} "dt_core extracted, dt_mixer, dt_integ and dt_sa schematic"
+expect datasheet.source_none_drawn {source_with_drawn {} sa} "dt_sa schematic"
+expect datasheet.source_loop {datasheet::source loop} "dt_core, dt_mixer and dt_integ extracted"
 expect datasheet.source_model {datasheet::source trim} "model"
-expect datasheet.source_alone {datasheet::source sa} "dt_sa schematic"
-expect datasheet.source_by_figure {datasheet::source mc offset_a_0p4_mv} "dt_sa schematic"
+expect datasheet.source_alone {datasheet::source sa} "dt_sa extracted"
+expect datasheet.source_by_figure {datasheet::source mc offset_a_0p4_mv} "dt_sa extracted"
 expect datasheet.source_by_figure_model {datasheet::source mc nosig_abs_v} "model, with the offsets of the same seed's block runs"
 expect_error datasheet.source_no_figure {datasheet::source mc} "*by figure*"
 expect_error datasheet.source_unknown {datasheet::source newbench} "*no entry*"
@@ -126,7 +135,7 @@ expect datasheet.run_stretch_status {datasheet::row_status [dict get [datasheet:
 expect datasheet.run_sigma_cell {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table offset] tt} "1.5 (sigma of 20 seeds)"
 expect datasheet.run_seed_cell {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table nosig] tt} "0.03 (worst of 2 seeds)"
 expect datasheet.run_corners {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] corners} {tt ss_hot}
-expect datasheet.run_source {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table gain_low source} "dt_core extracted, dt_mixer and dt_integ schematic"
+expect datasheet.run_source {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table gain_low source} "dt_core, dt_mixer and dt_integ extracted"
 expect datasheet.run_conditions {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] conditions ss_hot vdd} 1.62
 # A values file rewritten by a later design run no longer matches the report's worst.
 expect_error datasheet.run_values_of_another_run {
