@@ -14,14 +14,6 @@ set ports {
     VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmo
 }
 
-
-proc column {net} {
-    set index [lsearch -exact $::bus_order $net]
-    if {$index < 0} { error "no bus column for $net" }
-    expr {$::bus_x + 0.4 + $index * $::column_pitch}
-}
-
-
 # ELEMENTS
 # {n|p NAME W L NF GATE STRIPES} with the stripes' nets from the left, {r NAME W L TOP BOTTOM}
 # or {q NAME EMITTER BASE}. A MOS dummy has the gate "-" and is tied on met1 to its first stripe's
@@ -74,15 +66,6 @@ proc shape {element x y} {
 # Every net of a row gets a met2 track above the row (gates, top ends) or below it (stripes,
 # bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run out
 # to their bus columns.
-proc keys {stubs} {
-    set keys {}
-    foreach stub $stubs {
-        set key [lindex [split [lindex $stub 2] :] 0]
-        if {$key ni $keys} { lappend keys $key }
-    }
-    return $keys
-}
-
 proc row {x top spacing exit elements} {
     global pitch gap
     set lefts {}
@@ -181,62 +164,6 @@ proc row {x top spacing exit elements} {
     set ::row_right [expr {max($::row_right, $cursor - $spacing)}]
     set ::block_exit $exit
     expr {$y + $low - ([llength $below] ? $gap + ([llength $below] - 1) * $pitch + 0.35 : 0.3)}
-}
-
-proc pattern {pattern legend} {
-    set elements {}
-    foreach letter [split [string map {" " ""} $pattern] ""] {
-        set fields [lassign [dict get $legend $letter] prefix kind]
-        dict incr ::counts $prefix
-        lappend elements [list $kind ${prefix}_[dict get $::counts $prefix] {*}$fields]
-    }
-    return $elements
-}
-
-# Series strings, each through its letter's segments from left to right, with both ends on the
-# side the string names
-proc resistors {prefix pattern width length strings} {
-    set letters [split [string map {" " ""} $pattern] ""]
-    set total [dict create]
-    foreach letter $letters { dict incr total $letter }
-    set count [dict create]
-    set elements {}
-    foreach letter $letters {
-        dict incr count $letter
-        set k [dict get $count $letter]
-        set name ${prefix}_$letter$k
-        if {$letter eq "D"} {
-            lappend elements [list r $name $width $length VSS VSS]
-            continue
-        }
-        lassign [dict get $strings $letter] first last side
-        set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
-        set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
-        if {($k % 2 == 1) == ($side eq "top")} {
-            lappend elements [list r $name $width $length $before $after]
-        } else {
-            lappend elements [list r $name $width $length $after $before]
-        }
-    }
-    return $elements
-}
-
-# BLOCKS
-# Rows in a tap ring, p+ to VSS or n+ in an n-well to VDD. The ring's supply tracks land on it.
-proc block_begin {x top} {
-    set ::block_x $x
-    set ::block_top $top
-    set ::row_right $x
-    set ::crossings {}
-    set ::strips {}
-}
-
-
-# A tap strip between two rows keeps every n+ diffusion of a wide array within 15 um of a p+ tap
-# (LU.2).
-proc strip {top} {
-    lappend ::strips [expr {$top - 0.6}]
-    expr {$top - 1.2}
 }
 
 proc block_end {bottom kind} {

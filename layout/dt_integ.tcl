@@ -17,14 +17,6 @@ set inputs {VDD VSS inp inn rst vcmo ibias_ota}
 set outputs {outp outn}
 set inner {xp xn cms cmsp cmsn}     ;# labelled for the loop bench
 
-
-proc column {net} {
-    set index [lsearch -exact $::bus_order $net]
-    if {$index < 0} { error "no bus column for $net" }
-    expr {$::bus_x + 0.4 + $index * $::column_pitch}
-}
-
-
 # Left end of a row that ends at the bus, so its tracks stay short
 proc flush {elements spacing} {
     set total [expr {-$spacing}]
@@ -34,17 +26,12 @@ proc flush {elements spacing} {
     expr {$::bus_x - 2.5 - $total}
 }
 
-
-# SHAPES FOR SHAPES.TCL
-# The via from met4 to met5, and a stack from met5 down to a met3 column.
-proc via4 {x y} { square v4 $x $y 0.59 }
-
+# A stack from met5 down to a met3 column
 proc drop {x y} {
     via4 $x $y
     square m4 $x $y 0.7
     via3 $x $y
 }
-
 
 # ELEMENTS
 # {n|p|nl|pl NAME W L NF GATE STRIPES} with the stripes' nets from the left, or {r NAME W L TOP
@@ -87,17 +74,8 @@ proc shape {element x y} {
 
 # ROWS
 # Every net of a row gets a met2 track above the row (gates, top ends) or below it (stripes,
-# bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run right
+# bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run out
 # to their bus columns.
-proc keys {stubs} {
-    set keys {}
-    foreach stub $stubs {
-        set key [lindex [split [lindex $stub 2] :] 0]
-        if {$key ni $keys} { lappend keys $key }
-    }
-    return $keys
-}
-
 proc row {x top spacing elements} {
     global pitch gap
     set lefts {}
@@ -180,61 +158,6 @@ proc row {x top spacing elements} {
 
     set ::row_right [expr {max($::row_right, $cursor - $spacing)}]
     expr {$y + $low - ([llength $below] ? $gap + ([llength $below] - 1) * $pitch + 0.35 : 0.3)}
-}
-
-proc pattern {pattern legend} {
-    set elements {}
-    foreach letter [split [string map {" " ""} $pattern] ""] {
-        set fields [lassign [dict get $legend $letter] prefix kind]
-        dict incr ::counts $prefix
-        lappend elements [list $kind ${prefix}_[dict get $::counts $prefix] {*}$fields]
-    }
-    return $elements
-}
-
-# Series strings, each through its letter's segments from left to right, with both ends on the
-# side the string names
-proc resistors {prefix pattern width length strings} {
-    set letters [split [string map {" " ""} $pattern] ""]
-    set total [dict create]
-    foreach letter $letters { dict incr total $letter }
-    set count [dict create]
-    set elements {}
-    foreach letter $letters {
-        dict incr count $letter
-        set k [dict get $count $letter]
-        set name ${prefix}_$letter$k
-        if {$letter eq "D"} {
-            lappend elements [list r $name $width $length VSS VSS]
-            continue
-        }
-        lassign [dict get $strings $letter] first last side
-        set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
-        set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
-        if {($k % 2 == 1) == ($side eq "top")} {
-            lappend elements [list r $name $width $length $before $after]
-        } else {
-            lappend elements [list r $name $width $length $after $before]
-        }
-    }
-    return $elements
-}
-
-# BLOCKS
-# Rows in a tap ring, p+ to VSS or n+ in an n-well to VDD. The ring's supply tracks land on it.
-proc block_begin {x top} {
-    set ::block_x $x
-    set ::block_top $top
-    set ::row_right $x
-    set ::crossings {}
-    set ::strips {}
-}
-
-# A tap strip between two rows keeps every diffusion within 15 um of a tap of the block's kind
-# (LU.2, LU.3).
-proc strip {top} {
-    lappend ::strips [expr {$top - 0.6}]
-    expr {$top - 1.2}
 }
 
 proc block_end {bottom kind} {

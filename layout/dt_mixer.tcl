@@ -1,35 +1,7 @@
 source layout/shapes.tcl
 cell_begin dt_mixer
 
-# SHAPES FOR SHAPES.TCL
-# A MOS unit with its gate contacts on the side named (top or bottom), and a straight tap strip.
-# The generator alternates the gate contacts of a 0.15 um finger between both sides, so only
-# single fingers of that length are used with a chosen side.
-set kit_devices {
-    n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 nn sky130_fd_pr__nfet_03v3_nvt
-}
 
-proc device {kind w l nf side} {
-    set key "$kind $w $l $nf $side"
-    if {![info exists ::devices($key)]} {
-        set top [expr {$side eq "top"}]
-        magic::gencell sky130::[dict get $::kit_devices $kind] probe w $w l $l nf $nf guard 0 \
-            topc $top botc [expr {!$top}]
-        set ::devices($key) [instance list celldef probe]
-        select cell probe
-        delete
-    }
-    return $::devices($key)
-}
-
-proc tap_strip {x1 y1 x2 tap contact} {
-    set y2 [expr {$y1 + 0.6}]
-    rect $tap $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    rect m1 [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    rect $contact [expr {$x1 + 0.5}] [expr {$y1 + 0.215}] [expr {$x2 - 0.5}] [expr {$y1 + 0.385}]
-    rect mcon [expr {$x1 + 0.5}] [expr {$y1 + 0.215}] [expr {$x2 - 0.5}] [expr {$y1 + 0.385}]
-}
 
 # FLOOR PLAN
 # NMOS below, PMOS in one n-well above, their source and drain stripes meeting in a channel of
@@ -74,7 +46,7 @@ foreach x $columns switch $quad {
     lassign $switch gate bar in out
     incr index
 
-    place [device nn 5 0.5 2 bottom] mn$index $x [expr {$n_bottom + 2.345}]
+    place [unit nn 5 0.5 2 bottom] mn$index $x [expr {$n_bottom + 2.345}]
     foreach offset {-0.79 0 0.79} net [list $in $out $in] {
         drop $net [expr {$x + $offset}] $n_top
     }
@@ -82,7 +54,7 @@ foreach x $columns switch $quad {
     rect m1 [expr {$x - 0.625}] $pad [expr {$x + 0.625}] [expr {$n_bottom - 0.16}]
     drop $gate $x $pad
 
-    place [device p 5 0.35 6 top] mp$index $x [expr {$p_bottom + 2.68}]
+    place [unit p 5 0.35 6 top] mp$index $x [expr {$p_bottom + 2.68}]
     for {set k 0} {$k < 7} {incr k} {
         drop [expr {$k % 2 ? $out : $in}] [expr {$x + ($k - 3) * 0.64}] $p_bottom
     }
@@ -100,8 +72,8 @@ foreach x $inverters in {pn pnb} out {pnl pnbl} side {1 -1} {
     set drain [expr {$x + $side * 0.22}]
     set riser [expr {$x + $side * 0.9}]
 
-    place [device n 0.65 0.15 1 top] mi_$in $x [expr {$n_top - 0.17}]
-    place [device p 1.3 0.15 1 bottom] mpi_$in $x [expr {$p_bottom + 0.47}]
+    place [unit n 0.65 0.15 1 top] mi_$in $x [expr {$n_top - 0.17}]
+    place [unit p 1.3 0.15 1 bottom] mpi_$in $x [expr {$p_bottom + 0.47}]
     rect m1 [expr {$x - 0.145}] [expr {$n_top + 0.16}] [expr {$x + 0.145}] [expr {$p_bottom - 0.205}]
 
     # input from its gate track
@@ -157,8 +129,8 @@ dict for {net xs} $runs {
 # p+ to VSS along the bottom, n+ to VDD along the top of the PMOS well. The p+ strip stands back
 # from the edges by its implant's margin, so the implant ends on the cell's edge.
 set top [expr {$vdd_strip + 0.8}]
-tap_strip 0.13 0.13 [expr {$width - 0.13}] psd psc
-tap_strip 0.2 $vdd_strip [expr {$width - 0.2}] nsd nsc
+bar psd psc 0.13 0.13 [expr {$width - 0.13}] [expr {0.13 + 0.6}]
+bar nsd nsc 0.2 $vdd_strip [expr {$width - 0.2}] [expr {$vdd_strip + 0.6}]
 rect nwell 0.0 10.4 $width $top
 rect m1 1.0 0.0 3.0 0.4
 box 1um 0um 3um 0.4um

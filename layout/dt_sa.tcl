@@ -1,42 +1,9 @@
 source layout/shapes.tcl
 cell_begin dt_sa
 
-# SHAPES FOR SHAPES.TCL
-proc hwire {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
-proc vwire {layer x y1 y2 {half 0.13}} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
-# A tap bar 0.6 um wide with its contacts, li and, unless told otherwise, met1 along it
-proc bar {tap contact x1 y1 x2 y2 {metal 1}} {
-    rect $tap $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
-    if {$metal} { rect m1 [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}] }
-    set xm [expr {($x1 + $x2) / 2.0}]
-    set ym [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        rect $contact [expr {$x1 + 0.5}] [expr {$ym - 0.085}] [expr {$x2 - 0.5}] [expr {$ym + 0.085}]
-        if {$metal} { rect mcon [expr {$x1 + 0.5}] [expr {$ym - 0.085}] [expr {$x2 - 0.5}] [expr {$ym + 0.085}] }
-    } else {
-        rect $contact [expr {$xm - 0.085}] [expr {$y1 + 0.5}] [expr {$xm + 0.085}] [expr {$y2 - 0.5}]
-        if {$metal} { rect mcon [expr {$xm - 0.085}] [expr {$y1 + 0.5}] [expr {$xm + 0.085}] [expr {$y2 - 0.5}] }
-    }
-}
 
-# A placement in an orientation of getcell: "" as generated, v upside down, h mirrored sideways
-proc place_turned {cell name x y orient} {
-    box 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [um $x]um [um $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
-    }
-    identify $name
-}
 
-# A label on metal that is already drawn, naming an inner net for the extraction
-proc name_net {net layer x y} {
-    box [um [expr {$x - 0.05}]]um [um [expr {$y - 0.05}]]um [um [expr {$x + 0.05}]]um [um [expr {$y + 0.05}]]um
-    label $net c $layer
-}
 
 # TRACKS
 # A stub is met1 from a terminal to its net's met2 track, with a via at the track. Every track is

@@ -35,6 +35,10 @@ proc square {layer x y half} {
 proc via1 {x y} { square v1 $x $y 0.13 }
 proc via2 {x y} { square v2 $x $y 0.14 }
 proc via3 {x y} { square v3 $x $y 0.16 }
+proc via4 {x y} { square v4 $x $y 0.59 }
+
+proc hwire {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
+proc vwire {layer x y1 y2 {half 0.13}} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
 # A port label on a square of its metal
 proc port {net layer x y {half 0.2}} {
@@ -45,21 +49,25 @@ proc port {net layer x y {half 0.2}} {
 
 # DEVICE CELLS
 # One generated cell for each size, placed by its origin: n, p, nl and pl are the 1.8 V MOS and their
-# low-threshold kinds. Every MOS has its gate contact on top only, so that its source and drain
-# stubs leave downwards past the bare poly end.
+# low-threshold kinds, nn the native 3.3 V NMOS. A MOS has its gate contacts on one side only, top
+# unless bottom is named, so that its source and drain stubs leave past the bare poly end. The
+# generator alternates the gate contacts of 0.15 um fingers between the sides, so only single
+# fingers of that length take a chosen side.
 set mos_devices {
     n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
     nl sky130_fd_pr__nfet_01v8_lvt pl sky130_fd_pr__pfet_01v8_lvt
+    nn sky130_fd_pr__nfet_03v3_nvt
 }
 
 proc unit {kind args} {
     set key "$kind $args"
     if {![info exists ::units($key)]} {
         switch $kind {
-            n - p - nl - pl {
-                lassign $args w l nf
+            n - p - nl - pl - nn {
+                lassign $args w l nf side
+                set top [expr {$side ne "bottom"}]
                 set device [dict get $::mos_devices $kind]
-                magic::gencell sky130::$device probe w $w l $l nf $nf guard 0 topc 1 botc 0
+                magic::gencell sky130::$device probe w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}]
             }
             r {
                 lassign $args w l
@@ -82,8 +90,41 @@ proc place {cell name x y} {
     identify $name
 }
 
-# TAP RING
-# p+ to VSS (psd psc) or n+ to VDD (nsd nsc), with li and met1 over every side.
+# A placement in an orientation of getcell: "" as generated, v upside down, h mirrored sideways
+proc place_turned {cell name x y orient} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x]um [um $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
+    }
+    identify $name
+}
+
+# A label on metal that is already drawn, naming an inner net for the extraction
+proc name_net {net layer x y} {
+    box [um [expr {$x - 0.05}]]um [um [expr {$y - 0.05}]]um [um [expr {$x + 0.05}]]um [um [expr {$y + 0.05}]]um
+    label $net c $layer
+}
+
+# TAPS
+# p+ to VSS (psd psc) or n+ to VDD (nsd nsc). A tap bar 0.6 um wide with its contacts, li and, unless told otherwise, met1 along it
+proc bar {tap contact x1 y1 x2 y2 {metal 1}} {
+    rect $tap $x1 $y1 $x2 $y2
+    rect li [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
+    if {$metal} { rect m1 [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}] }
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect $contact [expr {$x1 + 0.5}] [expr {$ym - 0.085}] [expr {$x2 - 0.5}] [expr {$ym + 0.085}]
+        if {$metal} { rect mcon [expr {$x1 + 0.5}] [expr {$ym - 0.085}] [expr {$x2 - 0.5}] [expr {$ym + 0.085}] }
+    } else {
+        rect $contact [expr {$xm - 0.085}] [expr {$y1 + 0.5}] [expr {$xm + 0.085}] [expr {$y2 - 0.5}]
+        if {$metal} { rect mcon [expr {$xm - 0.085}] [expr {$y1 + 0.5}] [expr {$xm + 0.085}] [expr {$y2 - 0.5}] }
+    }
+}
+
+# A ring of tap with li and met1 over every side
 proc ring {x1 y1 x2 y2 tap contact} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}]  $x1 [expr {$y2 - 0.6}] $x2 $y2 \
                             $x1 $y1 [expr {$x1 + 0.6}] $y2  [expr {$x2 - 0.6}] $y1 $x2 $y2] {
@@ -98,4 +139,77 @@ proc ring {x1 y1 x2 y2 tap contact} {
         rect $contact $a $b $c $d
         rect mcon $a $b $c $d
     }
+}
+
+# ROWS OF DEVICES
+# Devices placed in rows whose nets run out on met2 tracks to a met3 bus of columns, in the order
+# of ::bus_order. A net LETTER:n stays in its row on the shared track LETTER.
+proc column {net} {
+    set index [lsearch -exact $::bus_order $net]
+    if {$index < 0} { error "no bus column for $net" }
+    expr {$::bus_x + 0.4 + $index * $::column_pitch}
+}
+
+proc keys {stubs} {
+    set keys {}
+    foreach stub $stubs {
+        set key [lindex [split [lindex $stub 2] :] 0]
+        if {$key ni $keys} { lappend keys $key }
+    }
+    return $keys
+}
+
+proc pattern {pattern legend} {
+    set elements {}
+    foreach letter [split [string map {" " ""} $pattern] ""] {
+        set fields [lassign [dict get $legend $letter] prefix kind]
+        dict incr ::counts $prefix
+        lappend elements [list $kind ${prefix}_[dict get $::counts $prefix] {*}$fields]
+    }
+    return $elements
+}
+
+# Series strings, each through its letter's segments from left to right, with both ends on the
+# side the string names
+proc resistors {prefix pattern width length strings} {
+    set letters [split [string map {" " ""} $pattern] ""]
+    set total [dict create]
+    foreach letter $letters { dict incr total $letter }
+    set count [dict create]
+    set elements {}
+    foreach letter $letters {
+        dict incr count $letter
+        set k [dict get $count $letter]
+        set name ${prefix}_$letter$k
+        if {$letter eq "D"} {
+            lappend elements [list r $name $width $length VSS VSS]
+            continue
+        }
+        lassign [dict get $strings $letter] first last side
+        set before [expr {$k == 1 ? $first : "$letter:[expr {$k - 1}]"}]
+        set after [expr {$k == [dict get $total $letter] ? $last : "$letter:$k"}]
+        if {($k % 2 == 1) == ($side eq "top")} {
+            lappend elements [list r $name $width $length $before $after]
+        } else {
+            lappend elements [list r $name $width $length $after $before]
+        }
+    }
+    return $elements
+}
+
+# BLOCKS
+# Rows in a tap ring, p+ to VSS or n+ in an n-well to VDD. The ring's supply tracks land on it.
+proc block_begin {x top} {
+    set ::block_x $x
+    set ::block_top $top
+    set ::row_right $x
+    set ::crossings {}
+    set ::strips {}
+}
+
+# A tap strip between two rows keeps every n+ diffusion of a wide array within 15 um of a p+ tap
+# (LU.2).
+proc strip {top} {
+    lappend ::strips [expr {$top - 0.6}]
+    expr {$top - 1.2}
 }
