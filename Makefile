@@ -114,11 +114,16 @@ plots:
 datasheet: plots
 	tclsh scripts/datasheet.tcl build/signoff/dawn_trim build/signoff/dt_core doc/datasheet.rst
 
-# Every configuration is run whole; signoff/pending lists what is not met yet.
+# Every configuration is run whole; signoff/pending lists what is not met yet. The configurations run
+# side by side, because the main one ends on its channel decks while most cores stand idle; each
+# log is printed whole once all have ended.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=(); for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
