@@ -13,7 +13,7 @@ LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice
 COSIM := build/cosim/dt_trim_cosim.vvp
-DRAWN := $(filter-out shapes plot,$(basename $(notdir $(wildcard layout/*.tcl))))
+DRAWN := $(filter-out shapes rows plot,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 LEAF_CONFIGS := $(filter-out signoff/dawn_trim.toml signoff/dt_core.toml,$(filter-out %.limits.toml,$(CONFIGS)))
 
@@ -58,7 +58,7 @@ $(COSIM): rtl/dt_trim.sv rtl/dt_trim_cosim.sv
 # is closed. The script removes the old GDS first, so a run that stops early leaves none.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/shapes.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; grep -m5 -i error build/layout/$*.log; exit 1; }

@@ -1,4 +1,5 @@
 source layout/shapes.tcl
+source layout/rows.tcl
 cell_begin dt_integ
 
 # GRID
@@ -33,161 +34,6 @@ proc drop {x y} {
     via3 $x $y
 }
 
-# ELEMENTS
-# {n|p|nl|pl NAME W L NF GATE STRIPES} with the stripes' nets from the left, or {r NAME W L TOP
-# BOTTOM}. A MOS dummy has the gate "-" and is tied on met1 to its first stripe's net. The row
-# line y is a MOS's diffusion top or a resistor's body centre; stubs are {x from net}.
-proc shape {element x y} {
-    if {[lindex $element 0] eq "r"} {
-        lassign $element kind name w l top bottom
-        set body [expr {($l - 0.16) / 2.0}]   ;# the generator draws the body 0.16 um short
-        set centre [expr {$x + $w / 2.0}]      ;# contact heads 2.13 um long
-        return [dict create width $w origin [list $centre $y] \
-                    top [expr {$y + $body + 2.13}] bottom [expr {$y - $body - 2.13}] \
-                    up [list [list $centre [expr {$y + $body + 1.5}] $top]] \
-                    down [list [list $centre [expr {$y - $body - 1.5}] $bottom]]]
-    }
-    lassign $element kind name w l nf gate stripes
-    set nmos [string match n* $kind]
-    set finger [expr {$l + 0.29}]
-    set width [expr {$l < 0.25 ? 0.73 : $nf * $finger + 0.29}]
-    set first [expr {$x + $width / 2.0 - $nf * $finger / 2.0}]
-    set last [expr {$first + $nf * $finger}]
-    set gate_top [expr {$y + ($nmos ? 0.39 : 0.435)}]   ;# gate contact met1, 0.23 um tall
-    set stripe [expr {$y - $w + min(0.3, $w / 2.0)}]
-    set up {}
-    set down {}
-    if {$gate eq "-"} {
-        lappend down [list $first $stripe [lindex $stripes 0]]
-    } else {
-        for {set k 0} {$k < $nf} {incr k} {
-            lappend up [list [expr {$first + ($k + 0.5) * $finger}] [expr {$gate_top - 0.23}] $gate]
-        }
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend down [list [expr {$first + $k * $finger}] $stripe [lindex $stripes $k]]
-        }
-    }
-    set lift [expr {$nmos ? 0.155 : 0.18}]   ;# cell origin above the diffusion centre
-    dict create width $width origin [list [expr {$x + $width / 2.0}] [expr {$y - $w / 2.0 + $lift}]] \
-        top $gate_top bottom [expr {$y - $w}] up $up down $down first $first last $last
-}
-
-# ROWS
-# Every net of a row gets a met2 track above the row (gates, top ends) or below it (stripes,
-# bottom ends). A net LETTER:n stays in the row on the shared track LETTER; the others run out
-# to their bus columns.
-proc row {x top spacing elements} {
-    global pitch gap
-    set lefts {}
-    set up {}
-    set down {}
-    set high -1e9
-    set low 1e9
-    set cursor $x
-    foreach element $elements {
-        set geometry [shape $element $cursor 0.0]
-        lappend lefts $cursor
-        lappend up {*}[dict get $geometry up]
-        lappend down {*}[dict get $geometry down]
-        set high [expr {max($high, [dict get $geometry top])}]
-        set low [expr {min($low, [dict get $geometry bottom])}]
-        set cursor [expr {$cursor + [dict get $geometry width] + $spacing}]
-    }
-    set above [keys $up]
-    set below [keys $down]
-    set y [expr {$top - $high - ([llength $above] ? $gap + ([llength $above] - 1) * $pitch + 0.35 : 0.3)}]
-
-    # devices
-    foreach element $elements left $lefts {
-        set geometry [shape $element $left $y]
-        lassign [dict get $geometry origin] origin_x origin_y
-        if {[lindex $element 0] eq "r"} {
-            place [unit r {*}[lrange $element 2 3]] [lindex $element 1] $origin_x $origin_y
-            continue
-        }
-        lassign $element kind name w l nf gate
-        place [unit $kind $w $l $nf] $name $origin_x $origin_y
-        if {$gate eq "-"} {
-            rect m1 [expr {[dict get $geometry first] - 0.115}] [expr {$y - min(0.3, $w / 2.0)}] \
-                [expr {[dict get $geometry last] + 0.115}] [dict get $geometry top]
-        }
-    }
-
-    # stubs and vias
-    set levels {}
-    set index 0
-    foreach key $above {
-        dict set levels up:$key [expr {$y + $high + $gap + $index * $pitch}]
-        incr index
-    }
-    set index 0
-    foreach key $below {
-        dict set levels down:$key [expr {$y + $low - $gap - $index * $pitch}]
-        incr index
-    }
-    set runs {}
-    foreach side {up down} stubs [list $up $down] {
-        foreach stub $stubs {
-            lassign $stub stub_x from net
-            set from [expr {$from + $y}]
-            set level [dict get $levels $side:[lindex [split $net :] 0]]
-            if {$side eq "up"} {
-                rect m1 [expr {$stub_x - 0.13}] $from [expr {$stub_x + 0.13}] [expr {$level + 0.2}]
-            } else {
-                rect m1 [expr {$stub_x - 0.13}] [expr {$level - 0.2}] [expr {$stub_x + 0.13}] $from
-            }
-            via1 $stub_x $level
-            dict lappend runs [list $net $level] $stub_x
-        }
-    }
-
-    # tracks
-    dict for {run xs} $runs {
-        lassign $run net level
-        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.35}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]
-        if {[string first : $net] < 0} {
-            set bus [column $net]
-            set right [expr {$bus + 0.35}]
-            via2 $bus $level
-            lappend ::taps($net) $level
-            lappend ::crossings [list $net $level]
-        }
-        rect m2 $left [expr {$level - 0.15}] $right [expr {$level + 0.15}]
-    }
-
-    set ::row_right [expr {max($::row_right, $cursor - $spacing)}]
-    expr {$y + $low - ([llength $below] ? $gap + ([llength $below] - 1) * $pitch + 0.35 : 0.3)}
-}
-
-proc block_end {bottom kind} {
-    set x1 [expr {$::block_x - 1.4}]
-    set x2 [expr {$::row_right + 1.4}]
-    set y1 [expr {$bottom - 1.0}]
-    set y2 [expr {$::block_top + 1.0}]
-    if {$kind eq "p"} {
-        ring $x1 $y1 $x2 $y2 nsd nsc
-        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-        set supply VDD
-    } else {
-        ring $x1 $y1 $x2 $y2 psd psc
-        set supply VSS
-    }
-    lassign [expr {$kind eq "p" ? {nsd nsc} : {psd psc}}] tap contact
-    foreach level $::strips {
-        rect $tap $x1 [expr {$level - 0.3}] $x2 [expr {$level + 0.3}]
-        rect $contact [expr {$x1 + 0.7}] [expr {$level - 0.085}] [expr {$x2 - 0.7}] [expr {$level + 0.085}]
-        rect li [expr {$x1 + 0.135}] [expr {$level - 0.165}] [expr {$x2 - 0.135}] [expr {$level + 0.165}]
-    }
-    foreach crossing $::crossings {
-        lassign $crossing net level
-        if {$net eq $supply} { via1 [expr {$x2 - 0.3}] $level }
-    }
-    if {$x2 > $::bus_x - 1.0} { error "block reaches into the bus at x = $x2" }
-    set ::block_box [list $x1 $y1 $x2 $y2]
-    expr {$y1 - ($kind eq "p" ? 3.0 : 2.5)}
-}
-
 # PMOS
 # The 48/6 units as four 12 um fingers: the fold sources MTP, MTN (T, t) and the output loads MOP,
 # MON (O, o) interdigitated per pair, then the bias units MPN1, MPN2, MPCN (1, 2, C) between the two
@@ -205,11 +51,11 @@ set legend {
 }
 set top 0.0
 block_begin 2.0 $top
-set next [row 2.0 $top 0.42 [pattern "D T t t T T t D" $legend]]
+set next [row 2.0 $top 0.42 right [pattern "D T t t T T t D" $legend]]
 set next [strip $next]
-set next [row 2.0 $next 0.42 [pattern "D O o o O O o D" $legend]]
+set next [row 2.0 $next 0.42 right [pattern "D O o o O O o D" $legend]]
 set next [strip $next]
-set next [row 2.0 $next 0.42 [pattern "D B 1 2 C B D" $legend]]
+set next [row 2.0 $next 0.42 right [pattern "D B 1 2 C B D" $legend]]
 set next [strip $next]
 set elements {
     {p mcp 8 1 1 vbpc {foldp stage1p}}
@@ -219,7 +65,7 @@ set elements {
     {pl mrip 4 0.35 1 rstb {xp xn}}
     {pl mrop 20 0.35 1 rstb {outp outn}}
 }
-set next [row 2.0 $next 0.6 $elements]
+set next [row 2.0 $next 0.6 right $elements]
 set top [block_end $next p]
 
 # INPUT PAIR
@@ -234,9 +80,9 @@ set first [pattern "D ABBAABBAABBAABBAABBAABBA D" $legend]
 set second [pattern "D BAABBAABBAABBAABBAABBAAB D" $legend]
 set x [flush $first 0.42]
 block_begin $x $top
-set next [row $x $top 0.42 $first]
+set next [row $x $top 0.42 right $first]
 set next [strip $next]
-set next [row $x $next 0.42 $second]
+set next [row $x $next 0.42 right $second]
 set top [block_end $next n]
 
 # NMOS
@@ -267,9 +113,9 @@ set elements {
 }
 set x [flush $elements 0.6]
 block_begin $x $top
-set next [row [flush $mirror 0.6] $top 0.6 $mirror]
+set next [row [flush $mirror 0.6] $top 0.6 right $mirror]
 set next [strip $next]
-set next [row $x $next 0.6 $elements]
+set next [row $x $next 0.6 right $elements]
 set top [block_end $next n]
 
 # RESISTORS
@@ -278,14 +124,6 @@ set top [block_end $next n]
 # sink pair RSP, RSN (S, s) in 91.86 um and the nulling pair RZP, RZN; then, next to the bus, R_int of
 # both sides (P, N) and the four sense halves (A, a outer, B, b inner) in 107.35 um segments,
 # interdigitated per pair. Every group lies between dummies.
-set strings {
-    P {inp xp top}
-    N {inn xn top}
-    A {outp cmsp top}
-    a {outn cmsn top}
-    B {cmsp cms top}
-    b {cmsn cms top}
-}
 set elements {{r ru_D1 1.41 102.98 VSS VSS}}
 set sources {B spb 1 spn1 2 spn2 C spc T stp t stn O sop o son}
 set count 0
@@ -316,7 +154,7 @@ set strings {
 lappend elements {*}[resistors rs "D PNNPPNNPPNNPPNNP AaaAAa BbbBBb D" 1.41 107.35 $strings]
 set x [flush $elements 0.48]
 block_begin $x $top
-set next [row $x $top 0.48 $elements]
+set next [row $x $top 0.48 right $elements]
 block_end $next r
 set edge [expr {[lindex $::block_box 1] - 0.4}]
 
