@@ -441,3 +441,49 @@ locked rows:
 rows and 196 s of faults, dt_core 24 s). Its jobs added up to 85 minutes on one thread each: channel
 33%, mc 24%, trim, drift, nosig and sa 7 to 8% each. drift again ended last, 634 s in. The CI run
 of 8fcb1f6 then took 13 min 46 s in all, within the aim of 30 minutes.
+
+Every leaf extracted
+~~~~~~~~~~~~~~~~~~~~
+
+With dt_mixer, dt_integ and dt_sa drawn and every bench on their extractions, the channel deck no
+longer fits its old time-out of 20 minutes a corner: the first whole run on commit bbab42b stopped it
+at every corner, and drift's trim took 19 min 21 s. That run's other jobs added up to about 270
+minutes on one thread each (mc 30%, drift 14%, nosig 14%, trim 12%, sa 7%, loop 6%), before the
+channel decks.
+
+We timed the first 36.2 us of the channel deck (the power-up and one trim frame) at tt in design
+runs, with one block at a time back on its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocks extracted
+     - analysis
+     - time points
+     - of which loading the devices
+   * - all four
+     - 313 s
+     - 8438
+     - 184 s
+   * - all but dt_integ
+     - 221 s
+     - 8430
+     - 141 s
+   * - all but dt_sa
+     - 300 s
+     - 8426
+     - 182 s
+   * - all but dt_mixer
+     - 334 s
+     - 9268
+     - 197 s
+
+The number of time points does not move, so the cost lies in evaluating the extraction's devices, one
+instance a finger, dummies included, where the schematics hold one instance with a multiplier. The
+whole deck therefore takes about 35 minutes a corner at tt. Three simulator settings were tried on the
+same 36.2 us: ``method=gear`` took 19% longer (9623 points), ``reltol=2e-3`` 9% less with the
+output at the end of the frame moved by 7 uV, and ``trtol=20`` changed nothing. None brings the deck
+near the aim, and fewer power-up microseconds would save at most 4% of a deck whose 9 frames the rows
+need, so the deck keeps its settings and its time-out is 60 minutes. The whole run is now bound by the
+channel decks, and ``make signoff`` runs the five configurations side by side so that the leaves'
+own runs use the cores that stand idle while the channel decks end.

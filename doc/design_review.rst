@@ -289,3 +289,20 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - minor
      - The estimate joins the window comparator's error total of DR12 (below).
      - The noise bench (out_noise_rms_uv) in the whole run.
+
+Window comparator error at 0.3 V
+--------------------------------
+
+DR12 took the branch of a ratio of at most 1.30, which leaves the SAR's result at least 8 mV above
+0.3 V; as built the largest ratio is 1.287, which leaves 10.8 mV. DR34 adds the integrator's noise to
+the error of the window comparator at that edge. From the whole run of commit 6319c7d, every block
+extracted:
+
+- systematic threshold error of dt_sa, 2.17 mV at worst (sa, ff_cold)
+- comparator b's offset at 0.3 V over 20 seeds, sigma 1.60 mV, so 4.81 mV at three sigma (mc, tt)
+- output noise over one symbol at code 15, 1.08 mV rms at worst, so 3.25 mV at three sigma (noise,
+  ff_cold, an estimate from .noise)
+
+The random parts add to 5.80 mV as a root sum of squares, 7.97 mV with the systematic error, and to
+10.23 mV taken linearly. Both stay inside the 10.8 mV that the built ratio leaves, and the first stays
+inside the 8 mV of the 1.30 budget too.

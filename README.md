@@ -30,69 +30,109 @@ type, and every NMOS that must track is drawn as one finger size, so the gain fo
 R_L R_CS / R_b^2 over process and temperature. R_L, R_CS and R_b are strings of one 1.41/6.9 um
 high-resistance poly segment.
 
-dt_core (bias, sink and VGA) is drawn: `layout/dt_core.tcl` places the kit's device generators in
-Magic, with one common-centroid array for the reference and the sink, one interdigitated row for the
-boost diode and the tails, the VGA pairs centred between dummies, one interleaved resistor array and
-a substrate PNP whose Vbe sets vcmi.
-The picture below is drawn by `make layout-png` (Magic under Xvfb, from `layout/plot.tcl`), a
-generated file committed with its generator; no GDS is committed.
+Every leaf is drawn. A short Magic Tcl script for each cell places the kit's device generators and
+wires them by coordinates, and the scripts share their shape, via, tap and row procedures through
+`layout/shapes.tcl`:
 
-![dt_core layout](doc/dt_core_layout.png)
+- dt_core (`layout/dt_core.tcl`): bias, sink and VGA, with one common-centroid array for the
+  reference, the four OTA bias sinks (one a lane of the multi-channel mode) and the sink, one
+  interdigitated row for the boost diode and the tails, the VGA pairs centred between dummies, one
+  interleaved resistor array and a substrate PNP whose Vbe sets vcmi.
+- dt_mixer (`layout/dt_mixer.tcl`): the four transmission gates in one row, straight and crossed
+  gates alternating, so that pn and pnb switch equal lengths of signal wire.
+- dt_integ (`layout/dt_integ.tcl`): the input pair in one common-centroid row with dummies, C_int and
+  C_c in one MIM array with the halves interleaved and a ring of dummy units, the R_int strings and
+  the CMFB sense resistors interdigitated, the sense midpoints and the OTA inputs labelled for the
+  loop bench.
+- dt_sa (`layout/dt_sa.tcl`): symmetric about its axis, the input pair in ABBA order between dummies,
+  the latch and its set and reset inverters mirrored, the clock on the axis over a VSS shield and the
+  subtraction resistors in one interdigitated row.
+
+The macro itself (dt_ana) is not drawn yet, so the nets between the blocks carry estimated wire loads
+in `spice/dt_ana.spice`. The pictures below are drawn by `make layout-png` (Magic under Xvfb, from
+`layout/plot.tcl`), generated files committed with their generator; no GDS is committed.
+
+| dt_core | dt_integ |
+|---|---|
+| ![dt_core layout](doc/dt_core_layout.png) | ![dt_integ layout](doc/dt_integ_layout.png) |
+
+| dt_mixer | dt_sa |
+|---|---|
+| ![dt_mixer layout](doc/dt_mixer_layout.png) | ![dt_sa layout](doc/dt_sa_layout.png) |
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/dawn_trim.toml` and
-`signoff/dt_core.toml` that `make signoff` ran on commit cf7cc0a (both SIGNOFF PASS; 49 of 49 rows met
-and 3 of 3 planted faults caught in the first, and the layout fault in the second), at the corners tt
-(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). In every
-bench dt_core is its extracted layout (capacitance only); dt_mixer, dt_integ and dt_sa are schematics
-with estimated wire loads between the blocks. Model figures come from the real-number model on
-parameters from block runs of the same netlists (`doc/model.rst`). The datasheet, `doc/datasheet.rst`,
-is written by `make datasheet` from the last whole run.
+The figures below come from the whole `signoff run` of every configuration that `.ci/run` ran on a
+clean clone of commit 6319c7d, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Every block of every transistor bench is its extracted
+layout (capacitance only), and so are the benches' kit cells; the nets between the blocks carry the
+wire estimates of `spice/dt_ana.spice` until the macro is drawn. Model figures come from the
+real-number model on parameters from block runs of the same netlists (`doc/model.rst`). The
+datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last whole run.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| VGA gain at code 0 | at most 0.40 | 0.357 | ss_hot | extracted dt_core, vga_dc |
-| VGA gain at code 15 | at least 1.9 | 2.217 | ss_cold | extracted dt_core, vga_dc |
-| least gain step | at least 0 | 0.088 | ss_cold | extracted dt_core, vga_dc |
-| linearity G, least and largest | 0.5 to 1.5 | 1.004, 1.171 | ss_hot, ff_cold | extracted dt_core, vga_dc |
-| VGA bandwidth at code 15 | at least 20 MHz | 50.2 MHz | ss_hot | extracted dt_core, vga_ac |
-| smaller signed symbol, 25 mV step | at least 0.3 V | 0.368 V at tt, 0.332 V over all corners | tt, ff_cold | extracted dt_core, channel |
-| wrong decisions on the signed symbols | 0 | 0 | every corner | extracted dt_core, channel |
-| partner code | within 0.15 V | 0.046 V | tt | extracted dt_core, channel |
-| no signal, no mismatch drawn | within 0.1 V | 0.000024 V | tt | extracted dt_core, channel |
-| channel power at code 15 | at most 0.8 mW | 0.355 mW | tt | extracted dt_core, power |
-| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.7%, +6.3% | ff_cold | extracted dt_core, drift |
-| integrator phase margin, DM and CM | at least 45 deg | 68.3, 77.0 deg | ff_cold | schematic, loop |
-| bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted dt_core, startup |
-| model trim, least output over 10 to 40 mV | at least 0.3 V | 0.314 V | ff_cold, 31 mV | model, trim |
-| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.405 V | ff_cold, 40 mV | model, trim |
+| VGA gain at code 0 | at most 0.40 | 0.369 | ss_hot | extracted, vga_dc |
+| VGA gain at code 15 | at least 1.9 | 2.294 | ss_cold | extracted, vga_dc |
+| least gain step | at least 0 | 0.091 | ss_cold | extracted, vga_dc |
+| linearity G, least and largest | 0.5 to 1.5 | 1.004, 1.171 | ss_hot, ff_cold | extracted, vga_dc |
+| VGA bandwidth at code 15 | at least 20 MHz | 40.7 MHz | ss_hot | extracted, vga_ac |
+| smaller signed symbol, 25 mV step | at least 0.3 V | 0.353 V at tt, 0.314 V over all corners | tt, ff_cold | extracted, channel |
+| wrong decisions on the signed symbols | 0 | 0 | every corner | extracted, channel |
+| partner code | within 0.15 V | 0.055 V | tt | extracted, channel |
+| no signal, no mismatch drawn | within 0.1 V | 0.010 V | tt | extracted, channel |
+| channel power at code 15 | at most 0.8 mW | 0.355 mW | tt | extracted, power |
+| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.7%, +6.3% | ff_cold | extracted, drift |
+| integrator phase margin, DM and CM | at least 45 deg | 65.1, 75.5 deg | ff_cold | extracted, loop |
+| bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted, startup |
+| model trim, least output over 10 to 40 mV | at least 0.3 V | 0.317 V | tt | model, trim |
+| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.422 V | ff_cold | model, trim |
 | model trim, most symbols | at most 5 | 5 | every corner | model, trim |
-| model against transistors, one symbol at the model's code | within 40 mV | 3.24 mV | tt | model and extracted dt_core, agree |
-| model with no signal, 20 seeds | within 0.1 V | 0.030 V | tt, seed 14 | model, mc |
+| model against transistors, one symbol at the model's code | within 40 mV | 13.4 mV | tt | model and extracted, agree |
+| model with no signal, 20 seeds | within 0.1 V | 0.033 V | tt, seed 14 | model, mc |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus, logic |
 | routing and DRC violations of dt_trim | 0 | 0 | | OpenROAD flow, flow |
 | setup and hold slack, slow corner | at least 0 | 17.47 ns, 0.678 ns | | routed dt_trim, flow |
 | setup and hold slack, fast corner | at least 0 | 19.17 ns, 0.183 ns | | routed dt_trim, flow |
 | derate applied, early and late | at least 5% | 5% | | flow |
 
-Project rows held in the same run: comparator hold (0 errors), decision time (4.73 ns at ss_hot),
-threshold error (2.01 mV at ff_cold), adjacent gain ratio (1.287 at ss_cold, at most 1.30), OTA gain
-(111.3 dB), trim_ok and the settled symbol on transistors (0.332 V at ff_cold, inside 0.3 to 0.5 V),
-vcmi (1.134 to 1.166 V), tail current (87.7 uA at tt), sensor step (24.48 mV at ff_cold), the
-comparator offsets over 20 seeds (sigma 1.46 to 1.74 mV, at most 3 mV), the OTA offset over 20 seeds
-(sigma 0.278 mV, at most 0.4 mV), no signal on transistors over 20 seeds (0.029 V at seed 5) and the
-poly-resistor noise check of the noise bench. The stretch rows (linearity within 0.8 to 1.2,
-bandwidth at least 30 MHz) are met. The channel's codes after the five trim symbols were 4 2 3 3 3 at
-tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at ff_cold, each ending with trim_ok high. dt_core
-alone (`signoff/dt_core.toml`) passes DRC, LVS (108 devices and 14 ports) and extraction, and its
-layout fault is caught, so it ends SIGNOFF PASS.
+Project rows held in the same run, all on extractions: comparator hold (0 errors), decision time
+(6.19 ns at ss_hot), threshold error (2.17 mV at ff_cold), adjacent gain ratio (1.287 at ss_cold,
+at most 1.30), OTA gain (111.4 dB), trim_ok and the settled symbol on transistors (0.339 V at
+ff_cold, inside 0.3 to 0.5 V), vcmi (1.134 to 1.166 V), tail current (87.7 uA at tt), sensor step
+(24.48 mV at ff_cold), the comparator offsets over 20 seeds (sigma 1.50 to 1.79 mV, at most 3 mV),
+the OTA offset over 20 seeds (sigma 0.272 mV, at most 0.4 mV), no signal on transistors over 20
+seeds (0.042 V at seed 19), the poly-resistor noise check, and the VGA loaded by four lanes
+(vga_dc4: G(0) at most 0.334 at ss_hot and G(15) at least 2.074 at ss_cold, against 0.40 and 1.9).
+The stretch rows (linearity within 0.8 to 1.2, bandwidth at least 30 MHz) are met. The channel's codes
+after the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at
+ff_cold, each ending with trim_ok high.
 
-The noise bench prints an estimate of the channel's output noise over one symbol at code 15, from
-.noise of the VGA and the integrator (unlocked figures, see the datasheet). That `make signoff` took
-15 min 13 s of wall time on 8 cores, and `.ci/run` on a clean clone of commit 8fcb1f6 took 13 min 46 s
-and 87 CPU-minutes with the same figures; the CI runs are recorded in `doc/corners.rst`.
-What is not met stands in `signoff/pending`, which CI prints; it holds no item now.
+Each drawn leaf ends SIGNOFF PASS in its own configuration, on its extraction at the four corners:
+
+| configuration | its locked row | worst | where |
+|---|---|---|---|
+| signoff/dt_core.toml | gain at code 15 of dt_core alone, at least 1.9 | 2.30 | tt |
+| signoff/dt_mixer.toml | on-resistance of one switch path over VDD - 0.8 V to VDD, at most 1 kOhm | 372 Ohm | ss_hot |
+| signoff/dt_integ.toml | differential phase margin with the channel loads, at least 45 deg | 65.1 deg | ff_cold |
+| signoff/dt_sa.toml | threshold error at -0.2 to 0.5 V, at most 10 mV | 2.17 mV | ff_cold |
+
+The extraction leaves the channel with a small systematic offset that the schematics did not have:
+the no-signal symbol reads 8 to 12 mV at the four corners and the two signed symbols differ by about
+22 mV at tt (0.375 and -0.353 V), where the no-signal symbol read 0.02 mV with only dt_core drawn.
+Where it comes from is not traced yet. The model, which
+does not hold it, now agrees with the transistors to 13.4 mV against 3.2 mV before. The noise bench
+prints an estimate of the channel's output noise over one symbol at code 15, from .noise of the VGA
+and the integrator on their extractions, 0.90 mV rms at tt and 1.08 mV at ff_cold (unlocked figures,
+see the datasheet).
+
+What stays outside the drawn blocks: the nets between the blocks, whose wire estimates in
+`spice/dt_ana.spice` stay until the macro is drawn, and the benches' own sensors, sources and
+loads (the sense MIMs and their parasitic, the source resistors, and the core bench's stand-in for
+the mixer and the integrator's input resistors), which are bench parts rather than blocks. No row of
+the run is marked "met on the schematic". The CI runs, their time and the share of the longest
+benches are recorded in `doc/corners.rst`. What is not met stands in `signoff/pending`, which CI
+prints; it holds no item now.
 
 ## Running it
 
@@ -106,11 +146,12 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | target | what it does |
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells in `build/netlist/`, and dt_core's with its leaves |
-| `make layout` | dt_core drawn by Magic into `build/layout/dt_core.gds` |
+| `make layout` | every cell of `layout/` drawn by Magic into `build/layout/CELL.gds` |
 | `make test` | netlists, layout, stimulus and co-simulation model, the Tcl known-answer tests, the Icarus run of dt_trim, a Yosys latch check, then `signoff run` on every configuration in `signoff/`, the pending list and the datasheet |
 | `make typ` | `signoff sim` of the channel bench at tt |
 | `make corners` | the channel bench at each corner, one after the other |
 | `make core` | dt_core drawn, `signoff run signoff/dt_core.toml` (DRC, LVS, extraction, its gain row and the layout fault), then vga_dc and vga_ac on the extraction |
+| `make cells` | every drawn leaf signed off in its own configuration (`signoff/dt_mixer.toml`, `dt_integ.toml`, `dt_sa.toml`: DRC, LVS, extraction and the locked row at every corner) |
 | `make mc` | the mc bench (offset and sa_offset decks, and the model with no signal) and the nosig bench over seeds 1 to 20 at tt, then each seed's figures with their rms and worst, the model's no-signal output beside the transistors' |
 | `make model` | the trim bench at the four corners into `build/model`, writing each corner's model parameters, then the parameters as one table |
 | `make trim STEP=25m` | the model's trimmed code and output at tt for one step from 10m to 40m (a clear error outside it or for a malformed value); the tt parameters are made first if missing |
@@ -120,7 +161,7 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | `make flow` | the stock OpenROAD flow of dt_trim on sky130hd in `build/flow`, with its violations and slack at the slow and fast corners |
 | `make logic-cases` | rewrites the logic bench's parameter sets in `tests/cases/logic/` from `scripts/logic_cases.tcl` |
 | `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
-| `make layout-png` | the layout picture `doc/dt_core_layout.png`, from Magic under Xvfb (Debian's xvfb) |
+| `make layout-png` | the layout pictures `doc/CELL_layout.png` of every drawn cell, from Magic under Xvfb (Debian's xvfb) |
 | `make plots` | the datasheet's plots in `doc/`, drawn by gnuplot (Debian's gnuplot-nox) from the last whole run |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the reports of the last whole runs of both configurations; `make test` ends with it |
 
@@ -143,8 +184,8 @@ dt_ana, the channel (`spice/dt_ana.spice`):
 | cmp_a, cmp_b | output | CMOS | SR latch outputs, high when (outp - outn) > (ref_p - ref_n) |
 | vcmo | output | about 0.9 V | integrator output common mode, for the references |
 
-dt_core, the drawn macro (`spice/dt_core.spice`, `layout/dt_core.tcl`), has its ports labelled on
-metal 3 at the bottom edge:
+dt_core, the drawn bias, sink and VGA (`spice/dt_core.spice`, `layout/dt_core.tcl`), has its ports
+labelled on metal 3 at the bottom edge:
 
 | port | direction | description |
 |---|---|---|
@@ -154,7 +195,7 @@ metal 3 at the bottom edge:
 | rst | input | VGA input reset |
 | code3 to code0 | input | VGA gain code |
 | vcmi | output | VGA input common mode, 1.1 to 1.2 V |
-| ibias_ota | output | current sink for dt_integ's bias input, about 7 uA at tt |
+| ibias_ota0 to ibias_ota3 | output | current sinks for the bias input of each lane's dt_integ, about 7 uA at tt; dt_ana uses ibias_ota0 and leaves the others open, where they draw nothing |
 | vcmo | output | integrator output common mode, about 0.9 V |
 
 dt_trim (`rtl/dt_trim.sv`) is described with its symbol table in `doc/dt_trim.rst`.
@@ -163,8 +204,9 @@ dt_trim (`rtl/dt_trim.sv`) is described with its symbol table in `doc/dt_trim.rs
 
 `signoff` is a tool this project needs: it judges what the project builds against the
 specification's rows and is installed on the machine, not part of the project. `signoff run
-signoff/dawn_trim.toml` runs every bench at every corner, and `signoff run signoff/dt_core.toml`
-checks the drawn dt_core; the last line of each is its verdict. Only SIGNOFF PASS is signed off;
+signoff/dawn_trim.toml` runs every bench at every corner, and `signoff/dt_core.toml`,
+`dt_mixer.toml`, `dt_integ.toml` and `dt_sa.toml` each check one drawn leaf (DRC, LVS, extraction and
+its own locked row); the last line of each run is its verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
@@ -176,9 +218,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | rtl/, tb/ | dt_trim, its d_cosim wrapper, its Icarus testbench, the model's frame bench and the logic bench |
 | model/ | the real-number channel model, described in `doc/model.rst` |
 | flow/ | the OpenROAD configuration, SDC and run script of dt_trim |
-| layout/ | Magic Tcl of dt_core and its picture's script |
+| layout/ | Magic Tcl of each drawn cell, the procedures they share (`shapes.tcl`) and the pictures' script |
 | benches/ | ngspice decks, the command benches (drift, trim, agree, mc, logic) and the crossed-corner configuration |
 | scripts/ | code generator, stimulus writer and measurement procedures in Tcl |
 | tests/ | known-answer tests of the Tcl procedures, the logic bench's parameter sets in tests/cases/ (generated, with their generator) and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the datasheet (generated) and its plots, the model notes, design review table, design failures, corner runs, dt_trim notes, layout picture |
+| doc/ | the datasheet (generated) and its plots, the model notes, design review table, design failures, corner runs, dt_trim notes, layout pictures |
