@@ -413,6 +413,13 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 13 min 46 s
      - 87 min (85.4 user, 1.5 system)
      - rows 593 s, faults 209 s
+   * - ``.ci/run`` on a clean clone of commit 6319c7d, empty HOME, 8 cores, every leaf drawn and
+       extracted, the five configurations side by side
+     - 71 min 28 s
+     - 483 min (478.3 user, 4.3 system), with design runs of about 12 minutes on the same machine at
+       its start
+     - channel 36%, mc (20 seeds) 19%, trim 10%, drift 7%, vga_dc 7%, nosig (20 seeds) 7%; dawn_trim
+       rows 3432 s and faults 802 s, the channel decks 2288 to 2468 s of analysis a corner
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
@@ -487,3 +494,8 @@ near the aim, and fewer power-up microseconds would save at most 4% of a deck wh
 need, so the deck keeps its settings and its time-out is 60 minutes. The whole run is now bound by the
 channel decks, and ``make signoff`` runs the five configurations side by side so that the leaves'
 own runs use the cores that stand idle while the channel decks end.
+
+The CI run of 6319c7d took 71 min 28 s against the aim of 30 minutes, within CI's 120 minutes. Its
+wall time is set by the channel decks (38 to 41 minutes of analysis a corner, started 4 minutes in)
+and then by the faults, which rerun the trim bench at four corners (802 s). We leave the aim missed
+and recorded rather than drop a frame that a row needs.
