@@ -1,8 +1,6 @@
 source layout/shapes.tcl
 cell_begin dt_mixer
 
-
-
 # FLOOR PLAN
 # NMOS below, PMOS in one n-well above, their source and drain stripes meeting in a channel of
 # met2 tracks between them. Gate tracks run below the NMOS and above the PMOS. Columns 1 to 4 hold

@@ -1,10 +1,6 @@
 source layout/shapes.tcl
 cell_begin dt_sa
 
-
-
-
-
 # TRACKS
 # A stub is met1 from a terminal to its net's met2 track, with a via at the track. Every track is
 # drawn once its channel is done, from its leftmost to its rightmost point.
