@@ -420,6 +420,11 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
        its start
      - channel 36%, mc (20 seeds) 19%, trim 10%, drift 7%, vga_dc 7%, nosig (20 seeds) 7%; dawn_trim
        rows 3432 s and faults 802 s, the channel decks 2288 to 2468 s of analysis a corner
+   * - ``.ci/run`` on a clean clone of commit 9304d9a, empty HOME, 8 cores, nothing else running
+       (the same channel figures as the run of 6319c7d)
+     - 69 min 35 s
+     - 468 min (463.7 user, 3.8 system)
+     - dawn_trim rows 3239 s and faults 907 s
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
