@@ -51,3 +51,97 @@ proc dt::correlate {first second {shift 0}} {
     }
     return $sum
 }
+
+# SHIFTED CODES
+# Lane codes of the multi-channel mode: the main M-sequence shifted cyclically by shift chips over its
+# 127-chip period, with chip 127 at logic 0 as in the main code.
+proc dt::shifted_code {shift} {
+    if {![string is integer -strict $shift] || $shift < 0 || $shift > 126} {
+        error "shift '$shift' is not a whole number of chips from 0 to 126"
+    }
+    set sequence [dt::msequence {7 3}]
+    set chips {}
+    for {set chip 0} {$chip < 127} {incr chip} {
+        lappend chips [lindex $sequence [expr {($chip + $shift) % 127}]]
+    }
+    return [concat $chips 0]
+}
+
+# A code as the VGA passes it one chip late: chip 127 of the frame before is logic 0 in every code.
+proc dt::delayed {chips} {
+    return [concat 0 [lrange $chips 0 end-1]]
+}
+
+# The product of two shifts in the +-1 sense is a third shift of the same M-sequence.
+proc dt::product_shift {first second} {
+    foreach shift [list $first $second] {
+        if {![string is integer -strict $shift] || $shift < 0 || $shift > 126} {
+            error "shift '$shift' is not a whole number of chips from 0 to 126"
+        }
+    }
+    set sequence [dt::msequence {7 3}]
+    set product {}
+    for {set chip 0} {$chip < 127} {incr chip} {
+        lappend product [expr {[lindex $sequence [expr {($chip + $first) % 127}]]
+            ^ [lindex $sequence [expr {($chip + $second) % 127}]]}]
+    }
+    for {set shift 0} {$shift < 127} {incr shift} {
+        if {[concat [lrange $sequence $shift end] [lrange $sequence 0 [expr {$shift - 1}]]] eq $product} {
+            return $shift
+        }
+    }
+    error "product of shifts $first and $second is no shift of the sequence"
+}
+
+# The three rules a set of shifts must keep on one sense line. Returns the rules it breaks, each as a
+# sentence; an empty list keeps them all.
+proc dt::shift_set_faults {shifts} {
+    if {![llength $shifts]} {
+        error "empty set of shifts"
+    }
+    foreach shift $shifts {
+        if {![string is integer -strict $shift] || $shift < 0 || $shift > 126} {
+            error "shift '$shift' is not a whole number of chips from 0 to 126"
+        }
+    }
+    if {[llength [lsort -unique -integer $shifts]] != [llength $shifts]} {
+        error "shifts '$shifts' repeat a shift"
+    }
+    set faults {}
+    set count [llength $shifts]
+    set products {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set a [lindex $shifts $i]
+            set b [lindex $shifts $j]
+            set distance [expr {abs($a - $b)}]
+            set distance [expr {min($distance, 127 - $distance)}]
+            if {$distance <= 2} {
+                lappend faults "shifts $a and $b lie within 2 chips"
+            }
+            set product [dt::product_shift $a $b]
+            if {$product in $shifts} {
+                lappend faults "shifts $a and $b give $product, a shift of the set"
+            }
+            if {[dict exists $products $product]} {
+                lappend faults "shifts $a and $b give $product, as [dict get $products $product] do"
+            } else {
+                dict set products $product "$a and $b"
+            }
+        }
+    }
+    return $faults
+}
+
+# Lane codes of a set that keeps the rules; any other set is refused.
+proc dt::lane_codes {shifts} {
+    set faults [dt::shift_set_faults $shifts]
+    if {[llength $faults]} {
+        error "shift set {$shifts} breaks the code rules: [join $faults {; }]"
+    }
+    set codes {}
+    foreach shift $shifts {
+        lappend codes [dt::shifted_code $shift]
+    }
+    return $codes
+}

@@ -196,3 +196,110 @@ proc dt::write_pattern_stimulus {path startNs firstChip pattern} {
     dt::write_sources $path "Pattern stimulus" [list pn $pn pnb $pnb rst [list {0 1} [list $startNs 0]] \
         clk_cmp {{0 0}} sym_end {{0 0}} drive_p $driveP drive_n $driveN ref_a {{0 0.2}} ref_b {{0 -0.2}}]
 }
+
+# MULTI-CHANNEL MODE
+# One frame of four sensors on one line: each sensor's sign (0 holds it silent), the two differential
+# references, and whether the code is forced to 15 for the frame.
+proc dt::multi_frame {signs refA refB {force 0}} {
+    foreach sign $signs {
+        if {$sign ni {1 -1 0}} {
+            error "multi frame: sign '$sign' is not 1, -1 or 0"
+        }
+    }
+    if {![llength $signs]} {
+        error "multi frame: no sensor"
+    }
+    foreach ref [list $refA $refB] {
+        if {![string is double -strict $ref] || abs($ref) > 0.7} {
+            error "multi frame: reference '$ref' is not a voltage within +-0.7 V"
+        }
+    }
+    if {$force ni {0 1}} {
+        error "multi frame: force '$force' is not 0 or 1"
+    }
+    return [dict create signs $signs refA $refA refB $refB force $force]
+}
+
+# Per-chip levels of the multi benches' signals; lane i's mixer and sensor i share the code of shift i.
+proc dt::multi_levels {shifts plan startNs} {
+    variable chipNs
+    variable chipsPerFrame
+    if {$startNs < 4 * $chipNs || fmod($startNs, $chipNs) != 0} {
+        error "power-up of $startNs ns is not a whole number of chips of at least four"
+    }
+    set codes [dt::lane_codes $shifts]
+    set lanes [llength $shifts]
+    foreach frame $plan {
+        if {[llength [dict get $frame signs]] != $lanes} {
+            error "multi frame of [llength [dict get $frame signs]] sensors for $lanes shifts"
+        }
+    }
+    set first [lindex $plan 0]
+    foreach name {rst clk_cmp sym_end force ref_a ref_b} { set levels($name) {} }
+    lappend levels(rst) {0 1}
+    lappend levels(clk_cmp) {0 0}
+    lappend levels(sym_end) {0 0}
+    lappend levels(force) [list 0 [dict get $first force]]
+    lappend levels(ref_a) [list 0 [dict get $first refA]]
+    lappend levels(ref_b) [list 0 [dict get $first refB]]
+    for {set lane 0} {$lane < $lanes} {incr lane} {
+        set levels(pn$lane) {{0 0}}
+        set levels(pnb$lane) {{0 0}}
+        set levels(drive_p$lane) {{0 0}}
+        set levels(drive_n$lane) {{0 1}}
+        set driveP($lane) 0
+    }
+    set frameIndex 0
+    foreach frame $plan {
+        set frameStart [expr {$startNs + $frameIndex * $chipsPerFrame * $chipNs}]
+        for {set chip 0} {$chip < 128} {incr chip} {
+            set time [expr {$frameStart + $chip * $chipNs}]
+            if {$chip == 0} { lappend levels(rst) [list $time 0] }
+            for {set lane 0} {$lane < $lanes} {incr lane} {
+                set bit [lindex $codes $lane $chip]
+                lappend levels(pn$lane) [list $time $bit]
+                lappend levels(pnb$lane) [list $time [expr {1 - $bit}]]
+                set sign [lindex [dict get $frame signs] $lane]
+                if {$sign != 0} {
+                    set driveP($lane) [expr {$sign > 0 ? $bit : 1 - $bit}]
+                }
+                lappend levels(drive_p$lane) [list $time $driveP($lane)]
+                lappend levels(drive_n$lane) [list $time [expr {1 - $driveP($lane)}]]
+            }
+        }
+        set hold [expr {$frameStart + 128 * $chipNs}]
+        for {set lane 0} {$lane < $lanes} {incr lane} {
+            lappend levels(pn$lane) [list $hold 0]
+            lappend levels(pnb$lane) [list $hold 0]
+        }
+        lappend levels(clk_cmp) [list [expr {$hold + 20}] 1]
+        lappend levels(clk_cmp) [list [expr {$hold + 120}] 0]
+        lappend levels(sym_end) [list [expr {$hold + 50}] 1]
+        set reset [expr {$hold + $chipNs}]
+        lappend levels(sym_end) [list [expr {$reset + 50}] 0]
+        lappend levels(rst) [list $reset 1]
+        set next [lindex $plan [expr {$frameIndex + 1}]]
+        if {$next ne ""} {
+            lappend levels(ref_a) [list [expr {$reset + 20}] [dict get $next refA]]
+            lappend levels(ref_b) [list [expr {$reset + 20}] [dict get $next refB]]
+            lappend levels(force) [list [expr {$reset + 20}] [dict get $next force]]
+        }
+        incr frameIndex
+    }
+    return [array get levels]
+}
+
+# Writes the multi benches' sources, named as the channel's with the lane's number appended.
+proc dt::write_multi_stimulus {path shifts plan startNs} {
+    array set levels [dt::multi_levels $shifts $plan $startNs]
+    set handle [open $path w]
+    puts $handle "* Multi-channel stimulus for shifts $shifts, written by scripts/stimulus.tcl; do not edit"
+    foreach name [lsort [array names levels]] {
+        switch -glob -- $name {
+            drive_* { puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdrv}}]" }
+            ref_* { puts $handle "v${name} ${name}_d 0 [dt::pwl $levels($name) 1]" }
+            default { puts $handle "v${name}_s ${name}_s 0 [dt::pwl $levels($name) {{vdd}}]" }
+        }
+    }
+    close $handle
+}

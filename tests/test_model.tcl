@@ -183,3 +183,75 @@ expect_error model.step_volts_too_large {dt::parse_step 25} "*outside 10 to 40 m
 expect_error model.step_malformed {dt::parse_step 25mm} "*not a voltage*"
 expect_error model.step_empty {dt::parse_step ""} "*not a voltage*"
 expect_error model.step_negative {dt::parse_step -25m} "*not a voltage*"
+
+# SETTLING MEMORY
+expect model.memory_rising {dt::settling_memory 0.0 0.095 0.1} 0.05 1e-12
+expect model.memory_falling {dt::settling_memory 0.1 0.005 0.0} 0.05 1e-12
+expect model.memory_offset {dt::settling_memory 0.01 0.0585 0.06} 0.03 1e-12
+expect_error model.memory_no_step {dt::settling_memory 0.01 0.0101 0.0102} "*too little*"
+expect_error model.memory_overshoot {dt::settling_memory 0.0 0.11 0.1} "*settling memory of*"
+expect_error model.memory_garbled {dt::settling_memory 0.0 0.09x 0.1} "*not a number*"
+expect model.memory_between {lindex [dt::memory_per_code {0 0.02 15 0.05}] 5} 0.03 1e-12
+expect_error model.memory_not_a_share {dt::memory_per_code {0 0.02 15 0.6}} "*not a share*"
+expect model.params_with_memory {
+    set path [write_file memory.params ""]
+    set parameters [dt::read_model_params [file join [file dirname [info script]] cases logic ends.params]]
+    dict set parameters memory [lrepeat 16 0.025]
+    dt::write_model_params $path {test} $parameters
+    lindex [dict get [dt::read_model_params $path] memory] 15
+} 0.025 1e-12
+expect_error model.params_memory_count {
+    set parameters [dt::read_model_params [file join [file dirname [info script]] cases logic ends.params]]
+    dict set parameters memory {0.02 0.03}
+    dt::write_model_params [write_file memory_bad.params ""] {test} $parameters
+} "*one a code*"
+
+# LINE COMMANDS AND ROWS
+expect model.line_commands {
+    dt::line_commands 500 {0 32} {25000 20000} {{trim four} {frame plus 1 -1}}
+} "lanes 2 500\nsensor 0 0 25000\nsensor 1 32 20000\ntrim four\nframe plus 1 -1\n"
+expect_error model.line_commands_count {dt::line_commands 500 {0 32} {25000} {}} "*shifts for*"
+expect_error model.line_commands_signs {dt::line_commands 500 {0 32} {25000 25000} {{frame plus 1}}} "*takes 3 words*"
+expect_error model.line_commands_step {dt::line_commands 500 {0} {25.5} {}} "*whole number*"
+set lineRows "# rows\ntrim four code 3 symbols 5 ok 1 out 0.384879 -0.384875 cmp_a 1 0 cmp_b 1 0\nframe mixed code 3 signs 1 -1 out 0.386425 -0.347062 cmp_a 1 0 cmp_b 1 0\n"
+expect model.line_rows_trim {
+    dict get [lindex [dt::read_line_rows [write_file line.dat $lineRows] 2] 0] out
+} {0.384879 -0.384875}
+expect model.line_rows_signs {
+    dict get [lindex [dt::read_line_rows [write_file line.dat $lineRows] 2] 1] signs
+} {1 -1}
+expect model.line_rows_symbols {
+    dict get [lindex [dt::read_line_rows [write_file line.dat $lineRows] 2] 0] symbols
+} 5
+expect_error model.line_rows_lanes {dt::read_line_rows [write_file line.dat $lineRows] 3} "*for 3 lanes*"
+expect_error model.line_rows_garbled {
+    dt::read_line_rows [write_file line_bad.dat [string map {0.386425 0.38.425} $lineRows]] 2
+} "*out holds*"
+expect_error model.line_rows_unreadable {
+    dt::read_line_rows [write_file line_bad.dat [string map {0.386425 0.38x425} $lineRows]] 2
+} "*unreadable row*"
+expect_error model.line_rows_decision {
+    dt::read_line_rows [write_file line_bad.dat [string map {"cmp_b 1 0\nframe" "cmp_b 2 0\nframe"} $lineRows]] 2
+} "*cmp_b holds*"
+expect_error model.line_rows_empty {dt::read_line_rows [write_file line_empty.dat "# rows\n"] 2} "*no rows*"
+expect_error model.line_rows_missing {dt::read_line_rows /nonexistent/line.dat 2} "*"
+
+# FOUR LANES ON THE VGA
+set loadGrid {-0.01 -0.005 0.0 0.005 0.01}
+expect model.table_gain {dt::table_gain $loadGrid {-0.02 -0.011 0.0 0.009 0.02}} 2.0 1e-12
+expect model.table_gain_inverted {dt::table_gain $loadGrid {0.02 0.011 0.0 -0.009 -0.02}} -2.0 1e-12
+expect_error model.table_gain_narrow {dt::table_gain {-0.002 0.0 0.002} {-0.004 0.0 0.004}} "*does not hold*"
+expect_error model.table_gain_garbled {dt::table_gain $loadGrid {-0.02 -0.011 x 0.009 0.02}} "*holds 'x'*"
+expect model.load_factors_ends {
+    set factors [dt::lane_load_factors {0 0.33 15 2.16} {0 0.365 15 2.38}]
+    list [format %.4f [lindex $factors 0]] [format %.4f [lindex $factors 15]]
+} {0.9041 0.9076}
+expect model.load_factors_middle {
+    lindex [dt::lane_load_factors {0 0.9 15 0.8} {0 1.0 15 1.0}] 5
+} [expr {0.9 - 5 / 15.0 * 0.1}] 1e-12
+expect_error model.load_factors_swapped {dt::lane_load_factors {0 0.365 15 2.38} {0 0.33 15 2.16}} "*of one lane's gain*"
+expect_error model.load_factors_garbled {dt::lane_load_factors {0 0.33x 15 2.16} {0 0.365 15 2.38}} "*VGA gain*"
+expect model.scale_tables {
+    dict get [dt::scale_tables {3 {0.1 -0.2}} [lreplace [lrepeat 16 1.0] 3 3 0.5]] 3
+} {0.05 -0.1}
+expect_error model.scale_tables_count {dt::scale_tables {3 {0.1}} {0.9 0.9}} "*one a code*"
