@@ -504,23 +504,3 @@ The CI run of 6319c7d took 71 min 28 s against the aim of 30 minutes, within CI'
 wall time is set by the channel decks (38 to 41 minutes of analysis a corner, started 4 minutes in)
 and then by the faults, which rerun the trim bench at four corners (802 s). We leave the aim missed
 and recorded rather than drop a frame that a row needs.
-
-Four lanes
-~~~~~~~~~~
-
-dt_ana4 holds 1314 transistors on the extractions, 1028 of them in the four lanes, and 9054 circuit
-equations. A design run of its first 20 us at tt took 352 s of analysis, about 25 s a microsecond of
-chips once the frames start, 20 ms a Newton iteration. The planned multi deck, the trim with dt_trim
-in co-simulation and the four frames after it in one transient, would have run for about 100 minutes
-on one thread; a design run of its five trim frames alone was still running after 80 minutes. KLU in
-place of the default solver saved 11% of a one-microsecond test and was not kept.
-
-Every frame starts from reset, so the multi bench runs each frame of dt_ana4 from a power-up of 2 us at
-a fixed code, about 11 minutes a frame at tt and ss_cold, and the bench follows dt_trim's rule
-itself: the first trim symbol with both codes the second can take, the third with both codes the
-fourth can take, then the window symbol beside the three sign frames and the power frame at the code
-the SAR reached. That is three rounds of side-by-side frames, a fourth only if the window moves the
-code. The mode's benches run in their own configuration, ``signoff/dt_ana4.toml``, which
-``make signoff`` starts with the others, so that its rounds overlap the channel's decks. A design run of the multi bench at
-tt took 37 minutes on a quiet machine: three rounds of about 12 minutes (572 to 740 s of analysis a
-frame), eleven frames in all. At ss_cold its two frames took 640 s of analysis each.

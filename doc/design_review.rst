@@ -194,9 +194,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - serious
      - The sum of the steps on one line is held to 100 mV, the trim runs with every sensor sending
        the same sign, and the model fails outside its table.
-     - The multi bench in signoff/dt_ana4.toml: the trim on lane 0 with every sensor sending +, then
-       the + + + + frame at that code (row multi_symbols, 0.351 V at tt at code 4 in a design run at tt); the model's fatal error
-       outside its table (model tests).
+     - Comes with the multi-channel mode (the multi bench's + + + + frame, row sym_min_v); not
+       built yet.
    * - DR22
      - With R_int at 100 kOhm four lanes on the VGA pull G(15) at ss_cold to about 1.84, and no
        bench loaded the VGA with four lanes.
@@ -206,17 +205,14 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        dt_integ was drawn.
      - vga_dc4 at every corner (rows vga_gain_lowest_four_lanes and vga_gain_highest_four_lanes);
        every row of the channel rerun on the new values in the whole run. The multi bench at
-       ss_cold, code 15 with four 10 mV sensors (rows multi_symbols and multi_sign_errors, 0.324 V
-       and no wrong decision in a design run).
+       ss_cold comes with the multi-channel mode.
    * - DR23
      - Each dt_sa draws (V_ref - V_lane)/1 MOhm from its references, so four lanes on one pair move
        each other's thresholds by about 1.6 mV a lane through 2 kOhm.
      - serious
      - References of dt_ana4 from at most 500 Ohm, stated in the datasheet, and the model's
        comparators carry the loading term.
-     - The sa4 bench (row multi_reference_loading, 1.09 mV through 500 Ohm against 4.41 mV through
-       2 kOhm in design runs); the model's comparators carry the loading term, checked by the
-       agree4 bench (row multi_model_agreement).
+     - Comes with the multi-channel mode (sa4 bench and its row); not built yet.
    * - DR24
      - The loop bench injected the common-mode current inside the kit's sense resistor, a node that
        a flat extraction renumbers away.
@@ -232,8 +228,8 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
        dt_core, one output a lane; dt_ana uses the first and leaves the others open.
      - signoff/dt_core.toml (LVS of the four outputs); the power bench prints the open outputs'
        largest voltage (open_ota_mv), which shows they draw nothing, beside channel_mw; the loop
-       bench biases dt_integ from dt_core's first output. The multi bench prints each lane's OTA bias
-       current and their spread (6.60 uA in every lane at tt in a design run).
+       bench biases dt_integ from dt_core's first output. The per-lane current print comes with the
+       multi bench.
    * - DR26
      - 41 of 49 rows read "met on the schematic" because dt_mixer, dt_integ and dt_sa were not
        drawn.
@@ -247,21 +243,17 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - The four-lane power frame never reached code 15.
      - minor
      - The multi bench ends with a frame at code 15.
-     - The multi bench's power frame (power_code 15, row multi_power, 0.692 mW at tt in a design run at tt).
+     - Comes with the multi-channel mode (row channel_mw of the multi bench); not built yet.
    * - DR28
      - The code-set rules missed pair products, and their known answers were wrong.
      - minor
      - The rules are pair and triple products, with recomputed known answers.
-     - The tests of scripts/codes.tcl (the pair 0 and 64 giving 112, the neighbour and the shared
-       product refused). The capacity search found no set of 12 shifts that keeps the rules and 11 at
-       most (doc/model.rst), one fewer than the plan says.
+     - Comes with the multi-channel mode (tests of scripts/codes.tcl); not built yet.
    * - DR29
      - The multi bench at three corners with a trim each would take about 64 CPU-minutes.
      - minor
-     - The trim runs at tt only, ss_cold runs two short frames at code 15. On the extractions a
-       frame of dt_ana4 takes about 10 minutes, so the frames after the trim run side by side from
-       their own power-up and the mode runs in a configuration of its own.
-     - The CI time and the multi bench's share in doc/corners.rst.
+     - The trim runs at tt only, ss_cold runs two short frames at code 15.
+     - Comes with the multi-channel mode; the CI time of each landing in doc/corners.rst.
    * - DR30
      - The loop bench read C_int inside the kit's MIM, and with the injection node removed it still
        exited 0 and printed 68.28 deg at ff_cold.

@@ -48,9 +48,6 @@ wires them by coordinates, and the scripts share their shape, via, tap and row p
   the latch and its set and reset inverters mirrored, the clock on the axis over a VSS shield and the
   subtraction resistors in one interdigitated row.
 
-dt_ana4 (`spice/dt_ana4.spice`) reads four sensors on one sense line at once: one dt_core and four
-lanes, each a dt_mixer, a dt_integ and two dt_sa, described under "Multi-channel mode" below.
-
 The macro itself (dt_ana) is not drawn yet, so the nets between the blocks carry estimated wire loads
 in `spice/dt_ana.spice`. The pictures below are drawn by `make layout-png` (Magic under Xvfb, from
 `layout/plot.tcl`), generated files committed with their generator; no GDS is committed.
@@ -137,56 +134,6 @@ the run is marked "met on the schematic". The CI runs, their time and the share 
 benches are recorded in `doc/corners.rst`. What is not met stands in `signoff/pending`, which CI
 prints; it holds no item now.
 
-## Multi-channel mode
-
-Several sensors share one sense line, each excited by its own cyclic shift of the main code, and
-dt_ana4 reads four of them at once with one VGA and four lanes. Lane 0 is the channel above.
-
-```
-                          dt_ana4
- sensor 0 (shift 0)  ─┐          ┌──────────┐ vgap ┌────────────────────────────────────┐
- sensor 1 (shift 32) ─┤ inp, inn │ dt_core  ├──┬──►│ lane 0: dt_mixer, dt_integ, 2 dt_sa ├─► cmp_a0 cmp_b0
- sensor 2 (shift 64) ─┼─────────►│ one VGA, │  │   └────▲───────────────▲───────────────┘
- sensor 3 (shift 96) ─┘ one line │ one code │  │       pn0, pnb0        ibias_ota0
-                                 └────┬─────┘  ├──► lane 1 (pn1: shift 32) ─────────────────► cmp_a1 cmp_b1
-                 code[3:0] ──────────►│        ├──► lane 2 (pn2: shift 64) ─────────────────► cmp_a2 cmp_b2
-                                      │ vcmo   └──► lane 3 (pn3: shift 96) ─────────────────► cmp_a3 cmp_b3
-                                      └──────► ibias_ota0 to ibias_ota3, one a lane
-                 rst, clk_cmp and both reference pairs are shared by the four lanes
-```
-
-Lane i uses the main M-sequence shifted cyclically by s_i chips, chip 127 held low, with s = 0, 32,
-64 and 96. Two such codes correlate to exactly 0 over the 128 chips. `scripts/codes.tcl` gives a
-shift by number and refuses, with the rule it breaks, a set in which two shifts lie within 2 chips,
-the product of two codes is a code of the set, or two pairs share a product; every stimulus is built
-through it. The VGA has one code, so the trim runs once, on lane 0, with every sensor sending +, the
-pattern that compresses the VGA most. What a user designs around:
-
-- The steps on one line add up to at most 100 mV (four sensors of at most 25 mV), the range over which
-  the VGA's linearity is held. Chip 127 is low in every code, so each sensor adds 0 or its whole step.
-- Both reference pairs come from a source of at most 500 Ohm, because each dt_sa draws
-  (V_ref - V_lane)/1 MOhm from them.
-- A lane whose step is r times lane 0's decides right down to r = 0.72 (the model's capacity
-  study, `doc/model.rst`).
-
-The mode's benches run in their own configuration, `signoff/dt_ana4.toml`, beside the channel's. A
-frame of dt_ana4 on the extractions takes about 10 minutes on one thread, so the multi bench runs each
-trim symbol as a frame of its own at the code that dt_trim's rule has reached, a symbol ahead of the
-search, and the frames after the trim side by side. Its figures, from design runs of the multi, sa4 and agree4 benches (`signoff sim signoff/dt_ana4.toml BENCH --corner C`) on the extracted leaves; `doc/datasheet.rst` holds those of the last whole run:
-
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| smallest right-signed symbol over the lanes, + + + +, + - + -, sensor 2 silent | at least 0.3 V | 0.351 V | tt, after the trim at code 4 | extracted, multi |
-| the same, code 15, four 10 mV sensors | at least 0.3 V | 0.324 V | ss_cold | extracted, multi |
-| wrong decisions over the lanes and sign frames | 0 | 0 at tt, 0 at ss_cold | tt, ss_cold | extracted, multi |
-| silent lane, sensor 2 silent and the others + | within 0.01 V | 0.0097 V | tt | extracted, multi |
-| dt_ana4 power at code 15, four lanes | at most 0.8 mW | 0.692 mW, 0.173 mW a lane | tt | extracted, multi |
-| threshold shift of one dt_sa, three others at +0.4 V against -0.4 V, 500 Ohm | at most 2 mV | 1.09 mV (4.41 mV through 2 kOhm) | tt | extracted, sa4 |
-| model against dt_ana4, largest lane difference, one + + + + frame | within 40 mV | 33.4 mV | tt | model and extracted, agree4 |
-
-Each lane's OTA bias reads 6.60 uA in every lane, with no spread to 0.01% in the power frame at tt. `make capacity` runs the model with 1 to
-32 sensors sharing the line's 100 mV at every corner (`doc/model.rst`, `doc/capacity.png`).
-
 ## Running it
 
 On a fresh machine of this kind, from the project's root (the test command is `make test`):
@@ -210,15 +157,13 @@ make typ         # the whole channel at typical: integrator outputs and the trim
 | `make trim STEP=25m` | the model's trimmed code and output at tt for one step from 10m to 40m (a clear error outside it or for a malformed value); the tt parameters are made first if missing |
 | `make trim-seeds` | after `make model` and `make mc`: the trim on the model over 10 to 40 mV in 0.1 mV steps at every corner with each seed's comparator offsets, recorded in `doc/model.rst` |
 | `make agree-ends` | the agree bench at 10 and 40 mV at ss_hot and ff_cold, recorded in `doc/model.rst` |
-| `make multi` | `signoff run signoff/dt_ana4.toml`: the multi-channel mode's benches (multi, sa4, agree4) and rows, about an hour |
-| `make capacity` | after `make model`: the model with 1 to 32 sensors on one line at every corner and the smallest step ratio, recorded in `doc/model.rst` with `doc/capacity.png` |
 | `make drift-symbols` | the drift bench at ss_hot and ff_cold with the channel output at the trimmed code at -20, 27 and 85 C printed beside the gain drift, recorded in `doc/corners.rst` |
 | `make flow` | the stock OpenROAD flow of dt_trim on sky130hd in `build/flow`, with its violations and slack at the slow and fast corners |
 | `make logic-cases` | rewrites the logic bench's parameter sets in `tests/cases/logic/` from `scripts/logic_cases.tcl` |
 | `make crossed` | each block's shortest bench at the eight crossed corners of `benches/crossed.toml`, and the channel at two; design runs recorded in `doc/corners.rst` |
 | `make layout-png` | the layout pictures `doc/CELL_layout.png` of every drawn cell, from Magic under Xvfb (Debian's xvfb) |
 | `make plots` | the datasheet's plots in `doc/`, drawn by gnuplot (Debian's gnuplot-nox) from the last whole run |
-| `make datasheet` | `doc/datasheet.rst` and its plots from the last whole runs of `signoff/dawn_trim.toml`, `dt_core.toml` and `dt_ana4.toml` (their `spec/table.md` and `spec/values.csv`); `make test` ends with it |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the reports of the last whole runs of both configurations; `make test` ends with it |
 
 
 ## Ports
@@ -253,11 +198,6 @@ labelled on metal 3 at the bottom edge:
 | ibias_ota0 to ibias_ota3 | output | current sinks for the bias input of each lane's dt_integ, about 7 uA at tt; dt_ana uses ibias_ota0 and leaves the others open, where they draw nothing |
 | vcmo | output | integrator output common mode, about 0.9 V |
 
-dt_ana4, four lanes on one sense line (`spice/dt_ana4.spice`), has the ports of dt_ana with pn, pnb,
-outp, outn, cmp_a and cmp_b once a lane (pn0 to pn3, pnb0 to pnb3, outp0 to outp3, outn0 to outn3,
-cmp_a0 to cmp_a3, cmp_b0 to cmp_b3); lane 0 is the channel of dt_ana. Its references must come from
-a source of at most 500 Ohm.
-
 dt_trim (`rtl/dt_trim.sv`) is described with its symbol table in `doc/dt_trim.rst`.
 
 ## Sign-off
@@ -266,8 +206,7 @@ dt_trim (`rtl/dt_trim.sv`) is described with its symbol table in `doc/dt_trim.rs
 specification's rows and is installed on the machine, not part of the project. `signoff run
 signoff/dawn_trim.toml` runs every bench at every corner, and `signoff/dt_core.toml`,
 `dt_mixer.toml`, `dt_integ.toml` and `dt_sa.toml` each check one drawn leaf (DRC, LVS, extraction and
-its own locked row), and `signoff/dt_ana4.toml` runs the multi-channel mode's benches and rows; the
-last line of each run is its verdict. Only SIGNOFF PASS is signed off;
+its own locked row); the last line of each run is its verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
@@ -275,12 +214,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | folder | holds |
 |---|---|
 | design/ | xschem leaf cells, with the reason for each size beside the device |
-| spice/ | dt_core, dt_ana and dt_ana4, hand-written above the leaves |
+| spice/ | dt_core and dt_ana, hand-written above the leaves |
 | rtl/, tb/ | dt_trim, its d_cosim wrapper, its Icarus testbench, the model's frame bench and the logic bench |
 | model/ | the real-number channel model, described in `doc/model.rst` |
 | flow/ | the OpenROAD configuration, SDC and run script of dt_trim |
 | layout/ | Magic Tcl of each drawn cell, the procedures they share (`shapes.tcl`) and the pictures' script |
-| benches/ | ngspice decks, the command benches (drift, trim, agree, mc, logic, multi, agree4) and the crossed-corner configuration |
+| benches/ | ngspice decks, the command benches (drift, trim, agree, mc, logic) and the crossed-corner configuration |
 | scripts/ | code generator, stimulus writer and measurement procedures in Tcl |
 | tests/ | known-answer tests of the Tcl procedures, the logic bench's parameter sets in tests/cases/ (generated, with their generator) and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
