@@ -11,13 +11,13 @@ CORNER_LIST := tt,ss_hot,ss_cold,ff_cold
 
 LEAVES := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
-STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice build/stim/multi_frame.spice
+STIMULUS := build/stim/channel.spice build/stim/power.spice build/stim/nosig.spice
 COSIM := build/cosim/dt_trim_cosim.vvp
 DRAWN := $(filter-out shapes rows plot,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
-LEAF_CONFIGS := $(filter-out signoff/dawn_trim.toml signoff/dt_core.toml signoff/dt_ana4.toml,$(filter-out %.limits.toml,$(CONFIGS)))
+LEAF_CONFIGS := $(filter-out signoff/dawn_trim.toml signoff/dt_core.toml,$(filter-out %.limits.toml,$(CONFIGS)))
 
-.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core cells layout-png model trim trim-seeds agree-ends capacity multi drift-symbols flow logic-cases plots datasheet clean
+.PHONY: all netlists stimulus cosim build tcl-tests logic-sim logic-synth signoff test typ corners crossed mc layout core cells layout-png model trim trim-seeds agree-ends drift-symbols flow logic-cases plots datasheet clean
 
 all: build
 
@@ -74,10 +74,6 @@ cells: build
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-# The multi-channel mode alone: dt_ana4's benches and rows, about 70 minutes at tt.
-multi: build
-	signoff run signoff/dt_ana4.toml
-
 # A picture of each drawn cell in doc/. Magic needs a display for its layer styles: Debian's xvfb
 # provides one.
 layout-png: layout
@@ -116,7 +112,7 @@ plots:
 	tclsh scripts/plots.tcl build/signoff/dawn_trim doc
 
 datasheet: plots
-	tclsh scripts/datasheet.tcl build/signoff/dawn_trim build/signoff/dt_core build/signoff/dt_ana4 doc/datasheet.rst
+	tclsh scripts/datasheet.tcl build/signoff/dawn_trim build/signoff/dt_core doc/datasheet.rst
 
 # Every configuration is run whole; signoff/pending lists what is not met yet. The configurations run
 # side by side, because the main one ends on its channel decks while most cores stand idle; each
@@ -192,11 +188,6 @@ agree-ends: build
 	@status=0; for step in 10 40; do \
 	  AGREE_STEP_MV=$$step signoff sim $(MAIN) agree --corner ss_hot,ff_cold --out build/agree_$$step || status=1; \
 	done; exit $$status
-
-# The model with 1 to 32 sensors sharing one line's 100 mV at every corner's parameters, and the smallest
-# step ratio to lane 0 that a lane still decides right; needs make model. Recorded in doc/model.rst.
-capacity:
-	tclsh scripts/capacity.tcl build/capacity doc/capacity.png $(MODEL_PARAMS)
 
 # The channel output at the trimmed code at -20, 27 and 85 C, printed by the drift bench beside its gain
 # drift at the corners that the drift rows name; a design run, recorded in doc/corners.rst.

@@ -341,38 +341,3 @@ PMOS diffusion too far from its well tap
 - Cause: each 48/6 PMOS unit was one 24 um finger pair, taller than the rule allows between taps.
 - Fix: every unit is four 12 um fingers (nf=4 in the schematic too), with n-tap strips between the
   PMOS rows.
-
-Command benches ran every corner at 1.8 V
------------------------------------------
-
-- Seen: the block runs of the trim, drift, agree and mc benches kept the deck's own
-  ``.param vdd=1.8 vdrv=1.8`` after the corner's header, and a two-line test deck showed that
-  ngspice keeps the last of two values. At ss_hot and ss_cold (1.62 V) and ff_cold (1.98 V) those
-  benches ran at 1.8 V. Decks that sign-off runs itself were not touched, because it drops the
-  deck's parameters.
-- Cause: ``blocks::bench_body`` copied every line of the deck but its model library and cell
-  includes.
-- Fix: it now drops from the deck's ``.param`` lines every name that the header sets, with
-  known-answer tests. The trim bench moved from 0.3338 to 0.3301 V (least) and 0.397 to 0.3947 V
-  (largest) at ss_cold and from 0.3232 to 0.3202 V and 0.4224 to 0.4455 V at ff_cold (design runs
-  of the trim bench on the extractions). The gain drift moved from -5.16/+6.12% to -5.71/+6.58% at
-  ss_hot and from -5.67/+6.27% to -4.88/+5.55% at ff_cold (design runs of the drift bench), all
-  within 8%. The mc and agree benches run at tt, where the two values agree.
-
-Four lanes too slow for one deck
---------------------------------
-
-- Seen: dt_ana4 on the extractions has 9054 circuit equations and takes about 20 ms a Newton
-  iteration at tt, about 25 s of CPU for each microsecond of chips (10 min a frame). The planned
-  multi deck, power-up, trim, three sign frames and a power frame in one run, would have taken
-  about 100 minutes on one thread and could not fit beside the channel's runs in CI.
-- Cause: the extraction gives every finger its own device, and the four lanes hold 1028 of dt_ana4's
-  1314 transistors (dt_core 286).
-- Fix: a design run of the five trim frames alone, with dt_trim in co-simulation, was still running
-  after 80 minutes, so the trim is no longer one transient. Every frame starts from reset, so each
-  trim symbol runs as a frame of its own from a 2 us power-up at the code that dt_trim's rule has
-  reached, a symbol ahead of the search (both codes the next symbol can take), and the frames after the
-  trim run side by side with the window symbol. The mode runs in a configuration of its own
-  (signoff/dt_ana4.toml) that starts with the whole run. KLU in place of the default solver cut the
-  transient time by 11% in a one-microsecond test and was not kept, so that the mode's decks solve as
-  the channel's do.

@@ -25,36 +25,6 @@ For chip n of a symbol at code k, with the sensor drive d(n) and its level d_r a
 ``symbol_output(code, step, sign)`` gives the end-of-symbol output by the same functions, without
 the frame, for benches that need the search rule from the model.
 
-Several sensors on one line
----------------------------
-
-For the multi-channel mode the model holds up to 32 sensors on one line and as many lanes, set up
-through ``set_line``, ``set_sensor`` and ``set_sign``. Sensor i and lane i use the main code shifted by
-s_i chips, and every lane has the block runs of lane 0 (the same tables, eta, integrator and
-comparator errors). For chip n:
-
-- Line: the VGA reads the sum of every sensor's change since the last reset, V_in = sum V_step,i
-  (d_i(n) - d_r,i). A silent sensor holds its level, so it adds nothing. A sum outside the table is
-  fatal, as for one sensor (DR21).
-- Settling memory: v_vga = eta(k) (T_k(V_in(n)) + m(k)/(1 - m(k)) T_k(V_in(n-1))), with V_in(-1) = 0
-  after reset. eta is measured on a pattern to which the chip before adds nothing, so it already holds
-  the share m that a chip loses.
-- Lanes: each lane integrates v_vga times its own code, with the integrator of lane 0.
-- Comparators: every dt_sa draws (V_ref + V_lane)/1 MOhm, in differential terms, from its reference
-  pair, so through the source resistance R_src each threshold moves by
-  -R_src sum_j (V_ref + V_lane,j)/1 MOhm (DR23). The comparator errors were measured with one dt_sa on
-  2 kOhm, which holds that lane's own share at 2 kOhm, so the model adds the other lanes' shares and
-  (2 kOhm - R_src)(V_ref + V_lane,i)/1 MOhm for its own.
-
-The single channel runs on the ports as before, with no memory and no loading term. Over a symbol of
-the main code alone the chip before adds nothing but through the leak's weighting (0.2 uV at ss_hot),
-and the comparator errors already hold the one lane's loading at 2 kOhm.
-
-``tb/dt_model_tb.sv`` runs the line from a file of commands (``+line=FILE``): ``lanes COUNT R_SRC``,
-``sensor INDEX SHIFT STEP_UV``, ``trim LABEL`` (the search on lane 0 with every sensor sending +),
-``fixed CODE`` and ``frame LABEL SIGN ...``. Each trim and frame writes one row with the code, every
-lane's output 10 ns into chip 128 and both decisions of every lane.
-
 Parameters
 ----------
 
@@ -77,9 +47,6 @@ eta(k)        eight chips of the sensor (pattern 11001100, one level change per 
               the main code) through dt_core, the mixer and dt_integ at codes 0 and 15, from
               chip 5 after reset with the mixer passing before it, against g and T_k; linear in
               the code between them
-m(k)          the eta run: the VGA output averaged over the pattern's first chip, which has the
-              sensor's edge and no mixer edge, against its levels before the edge and at the end
-              of the next chip; linear in the code between codes 0 and 15
 e_a, e_b      the sa_offset deck as it stands
 V_res         the offset deck (mc only; with no mismatch drawn it is some microvolts and is
               written as 0)
@@ -103,31 +70,23 @@ each with the step at which it occurs. ``agree`` (tt) runs the model's trim at 2
 symbol on transistors at the code the model picked, and the model's symbol at that code and at the
 step read on the transistors, and prints their difference. ``mc`` (tt, 20 seeds) runs the offset and
 sa_offset decks at each seed and the model with no signal at code 15, one frame after power-up.
-``agree4`` (tt) makes the same block runs and the vga_dc4 deck, scales the VGA tables by the four-lane
-load that it reads (``model4.params``), trims the model with four sensors of 25 mV on shifts 0, 32,
-64 and 96, every sensor sending + and the references on 500 Ohm, then runs one + + + + frame of
-dt_ana4 on transistors at that code (the multi_frame deck with its own stimulus, a 2 us power-up) and
-the model's frame at the same code and at the step read on the transistors. It prints each lane's
-output from both and the largest difference (row multi_model_agreement).
 
 Make targets
 ------------
 
-=======================  ========================================================================
-Target                   What it does
-=======================  ========================================================================
-``make model``           the trim bench at the four corners into ``build/model``, then the
-                         parameters of every corner as one table
-``make trim STEP=25m``   the code and the settled output of the model at tt for one step from
-                         10m to 40m, on the parameters of the last tt run (made first if missing)
-``make mc``              the mc and nosig benches over 20 seeds, with each seed's figures, the
-                         model's no-signal output beside the transistors', and their rms and worst
-``make trim-seeds``      after ``make model`` and ``make mc``: the trim over 10 to 40 mV in 0.1 mV
-                         steps at every corner with each seed's comparator errors (DR12)
-``make agree-ends``      the agree bench at 10 and 40 mV at ss_hot and ff_cold
-``make capacity``        after ``make model``: 1 to 32 sensors sharing one line at every corner,
-                         and the smallest step ratio to lane 0 that a lane decides right
-=======================  ========================================================================
+=====================  ========================================================================
+Target                 What it does
+=====================  ========================================================================
+``make model``         the trim bench at the four corners into ``build/model``, then the
+                       parameters of every corner as one table
+``make trim STEP=25m`` the code and the settled output of the model at tt for one step from
+                       10m to 40m, on the parameters of the last tt run (made first if missing)
+``make mc``            the mc and nosig benches over 20 seeds, with each seed's figures, the
+                       model's no-signal output beside the transistors', and their rms and worst
+``make trim-seeds``    after ``make model`` and ``make mc``: the trim over 10 to 40 mV in 0.1 mV
+                       steps at every corner with each seed's comparator errors (DR12)
+``make agree-ends``    the agree bench at 10 and 40 mV at ss_hot and ff_cold
+=====================  ========================================================================
 
 Results
 -------
@@ -202,127 +161,3 @@ ff_cold    0.3092 V, seed 1, 30.5 mV        0.4047 V, seed 1, 40.0 mV
 The least outputs sit 9.1 mV above 0.3 V at tt and 9.2 mV at ff_cold, both at seed 1, whose
 comparator a decides 5.1 mV below its 0.4 V reference (mc bench), so that the SAR stops at a lower
 output.
-
-Four lanes against transistors
-------------------------------
-
-The agree4 bench was run once at tt as a design run (``signoff sim signoff/dt_ana4.toml agree4
---corner tt``), on the extracted dt_core, dt_mixer, dt_integ and dt_sa. The model's trim with four
-sensors of 25 mV, every sensor sending +, ended at code 3. The transistor frame read a step of 24.59 mV, and the model's frame at the same code and step gives:
-
-=====  ===========  ===========  ==========
-Lane   model        transistors  difference
-=====  ===========  ===========  ==========
-0      0.3445 V     0.3201 V     24.4 mV
-1      0.3444 V     0.3201 V     24.4 mV
-2      0.3486 V     0.3191 V     29.5 mV
-3      0.3444 V     0.3111 V     33.4 mV
-=====  ===========  ===========  ==========
-
-The largest difference, 33.38 mV, is the figure of row multi_model_agreement (at most 40 mV), so the
-row holds with 6.6 mV to spare. The model reads higher on every lane, as the single channel's agree
-bench does (13.41 mV at tt in the last whole run), and on transistors lane 3 reads 9 mV below lanes 0
-and 1, which the model does not show. The settling memory read in the same eta run was 0.0197 at code 0
-and 0.0208 at code 15, and the vga_dc4 deck gave 0.903 and 0.904 of the one-lane gain at codes 0 and 15.
-
-A first run of the bench, with the one-lane tables in the four-lane model, failed the row: the model
-read 0.3791 V on lanes 0, 1 and 3 and 0.3837 V on lane 2 against the same transistor outputs, 68.06 mV
-apart. The VGA drives four integrators in dt_ana4, which the one-lane tables do not see, so the bench
-now scales the tables by the four-lane load that it reads from the vga_dc4 deck.
-
-Capacity
---------
-
-``make capacity`` runs the model with N = 1 to 32 sensors on one line sharing its 100 mV, each with a
-step of 100/N mV and its own lane, the references on 500 Ohm. Lane 0 is trimmed with every sensor
-sending +. Each of four seeds then runs one frame of random signs, one with random signs and one sensor
-silent, and a last frame with every sensor silent gives each lane's no-signal output. The signs come from
-the minimal standard generator seeded with 1000 s + N and 2000 s + N for seeds s = 1 to 4. Every lane
-has the one-lane VGA tables. The load of N integrators on the VGA is not modelled here, because the trim
-absorbs a gain that is lower at every code as long as code 15 still reaches 0.3 V (the agree4 run above
-shows the four-lane load at tt).
-
-The product rule and the shared-product rule ask that no three and no four register states of a set XOR
-to zero. That is the condition on the columns of a binary code of distance 5 with 7 check bits, so no set
-of 12 shifts keeps both. The exhaustive search in ``scripts/capacity.tcl`` finds 11 at most, and the
-first it finds, 0 3 6 9 12 15 18 21 25 31 38, gives the sets of 1 to 11 sensors as its first N shifts.
-Beyond 11 we add one shift at a time, the one that keeps the spacing rule with the fewest faults. Those
-sets break the shared-product rule from 12 sensors (3 pairs share a product) and the product rule from
-14 (3 products land on the set). At 32 sensors 371 pairs share a product and 60 products land on the
-set.
-
-The figures below come from ``tclsh scripts/capacity.tcl`` on the parameter files of design runs of
-the trim bench at the four corners, made after the block runs were set to the corner's supply (see
-the design failures), the same block runs as the agree4 run above at tt. The margin is the least of sign times output less 0.2 V over every
-sending lane, frame and corner, and the silent-lane output the largest over the silent frames and
-corners, also given less the lane's no-signal output.
-
-=======  ========  ================  ===============  ===========  =====================
-Sensors  Step      Least margin      Wrong decisions  Silent lane  Silent less no-signal
-=======  ========  ================  ===============  ===========  =====================
-1        100 mV    0.325 V ss_cold   0                0.025 V      0.0 mV
-2        50 mV     0.131 V ss_cold   0                0.026 V      1.4 mV
-3        33.3 mV   0.111 V tt        0                0.026 V      1.3 mV
-4        25 mV     0.106 V ff_cold   0                0.025 V      1.5 mV
-6        16.7 mV   0.102 V ff_cold   0                0.026 V      4.4 mV
-8        12.5 mV   0.106 V ff_cold   0                0.027 V      3.8 mV
-10       10 mV     0.115 V ff_cold   0                0.028 V      5.1 mV
-11       9.09 mV   0.125 V ff_cold   0                0.025 V      3.6 mV
-12       8.33 mV   0.090 V ss_hot    0                0.026 V      2.8 mV
-14       7.14 mV   0.049 V ss_hot    0                0.026 V      4.3 mV
-16       6.25 mV   0.012 V ss_hot    0                0.027 V      2.9 mV
-17       5.88 mV   -0.002 V ss_hot   4                0.028 V      3.1 mV
-18       5.56 mV   -0.013 V ss_hot   48               0.028 V      2.8 mV
-20       5.00 mV   -0.035 V ss_hot   175              0.028 V      2.5 mV
-24       4.17 mV   -0.066 V ss_hot   525              0.026 V      1.5 mV
-32       3.13 mV   -0.105 V ss_hot   966              0.026 V      2.9 mV
-=======  ========  ================  ===============  ===========  =====================
-
-.. image:: capacity.png
-
-We read three things from it:
-
-- Every lane decides right up to 16 sensors at every corner, and the least margin stays above 0.09 V
-  up to 12. What ends the line is the step, not the crosstalk. From 14 sensors at ss_hot and ss_cold
-  (18 at tt, 25 at ff_cold) the step is below what code 15 lifts to 0.3 V, the trim ends at code 15
-  with trim_ok low, and the margin falls with the step. Those steps lie below the specification's 10 mV.
-- The silent lane reads 16 to 29 mV at every N. Nearly all of it is the lane's own no-signal output,
-  A V_os from the integrator's offset (16 to 25 mV over the corners), and the crosstalk from the
-  other sensors stays within 5.0 mV, with or without the code rules. With steps of at most 100/N mV the
-  line stays where the VGA's even and third-order terms are small.
-- The sets beyond 11 break the rules without a visible cost at these steps. The rules matter where the
-  steps are large, as in the four-sensor mode at 25 mV.
-
-Failures: trim_ok is low at 1 sensor (100 mV) at every corner and at 2 sensors (50 mV) at ff_cold,
-where the output at code 0 lies above 0.5 V. Both steps lie outside the specification's 10 to 40 mV.
-trim_ok is also low wherever code 15 cannot reach 0.3 V (above), and lanes decide wrong from 17
-sensors at ss_hot, 18 at ss_cold, 22 at tt and 30 at ff_cold.
-
-Smallest step ratio
-~~~~~~~~~~~~~~~~~~~
-
-The same run sets four sensors on shifts 0, 32, 64 and 96, lane 0 at 10, 13, 16, 19, 22 and 25 mV
-and the other three at a ratio r of it, trims lane 0 with every sensor sending +, and runs + + + +,
-+ - + - and + - - -. The ratio runs down from 1 in hundredths, and the smallest r is the last at which
-lanes 1 to 3 decide right in every frame:
-
-===========  ==============  ==============  ==============  ==============
-Lane 0 step  tt              ss_hot          ss_cold         ff_cold
-===========  ==============  ==============  ==============  ==============
-10 mV        0.63 (0.373 V)  0.60 (0.379 V)  0.59 (0.382 V)  0.64 (0.379 V)
-13 mV        0.65 (0.360 V)  0.57 (0.397 V)  0.58 (0.392 V)  0.63 (0.381 V)
-16 mV        0.60 (0.391 V)  0.61 (0.374 V)  0.63 (0.359 V)  0.70 (0.344 V)
-19 mV        0.66 (0.352 V)  0.57 (0.398 V)  0.60 (0.378 V)  0.72 (0.339 V)
-22 mV        0.68 (0.345 V)  0.63 (0.360 V)  0.59 (0.384 V)  0.62 (0.388 V)
-25 mV        0.60 (0.389 V)  0.64 (0.353 V)  0.60 (0.378 V)  0.68 (0.358 V)
-===========  ==============  ==============  ==============  ==============
-
-Lane 0's output at that ratio is given in parentheses, because its code moves with the other sensors'
-compression. The largest ratio is 0.72 (ff_cold, lane 0 at 19 mV and 0.339 V), so over every corner
-and step the smallest step ratio is 0.72: a lane whose step is at least 0.72 times lane 0's decides
-right. In every case the lanes
-decided right once r times lane 0's output reached 0.225 to 0.244 V rather than 0.2 V: a negative lane
-reads its no-signal output (A V_os) less its signal, so it needs the larger step. The model therefore
-gives about 0.24 V over lane 0's output, or 0.8 with lane 0 at the 0.3 V that the window allows. The
-dawn-trim architecture (section "Multi-channel mode") took 0.2 V over 0.3 V, about 0.67, with no
-offset.

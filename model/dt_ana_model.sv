@@ -20,9 +20,6 @@ module dt_ana_model (
   localparam int POINTS_MAX = 128;
   localparam int REFS = 5;
   localparam int CHIPS = 128;
-  localparam int LANES_MAX = 32;
-  localparam real SUBTRACTION_OHMS = 1.0e6;  // each dt_sa, from each reference pin to a lane output
-  localparam real OFFSET_SOURCE_OHMS = 2.0e3; // reference source of the sa_offset deck
 
   // PARAMETERS
   // Each comes from a block run at one corner and seed, through load().
@@ -34,7 +31,6 @@ module dt_ana_model (
   real vos;                           // OTA offset, referred to the integrator input
   real residue;                       // no-signal output that vos does not explain, per symbol
   real eta_value [16];                // mixer R_on and VGA settling, per code
-  real memory_value [16];             // share of the previous chip that the VGA still passes, per code
   int  points;
   real grid [POINTS_MAX];             // VGA input, V
   real table_out [16][POINTS_MAX];    // VGA differential output at each grid input
@@ -48,24 +44,6 @@ module dt_ana_model (
   real drive_reset = 0.0;             // drive level at the last reset
   bit  first_chip = 1'b1;             // the next integrated chip is the first after reset
   bit  main_code [CHIPS];
-  int  chip_index = 0;                // integrated chips since reset
-  real vga_before = 0.0;              // VGA output of the chip before, memory excluded
-
-  // SENSORS AND LANES ON ONE LINE
-  // With lanes at 0 the single channel runs from the ports. Otherwise sensor i and lane i share the
-  // main code shifted by lane_shift[i]; drive and step_v are not read, pn and pnb only say whether the
-  // mixers pass, and out_v, cmp_a and cmp_b follow lane 0.
-  int  lanes = 0;
-  real source_ohms = OFFSET_SOURCE_OHMS;  // source resistance of both reference pairs
-  int  lane_shift [LANES_MAX];
-  bit  lane_code [LANES_MAX][CHIPS];
-  real sensor_step [LANES_MAX];
-  int  sensor_sign [LANES_MAX];       // 1, -1, or 0 for a sensor that holds its level
-  bit  sensor_level [LANES_MAX];
-  bit  sensor_reset [LANES_MAX];
-  real lane_out [LANES_MAX];
-  bit  lane_cmp_a [LANES_MAX];
-  bit  lane_cmp_b [LANES_MAX];
 
   // MAIN CODE
   // x^7 + x^3 + 1, Fibonacci form, seeded with ones, output from stage 7, chip 127 low.
@@ -96,19 +74,6 @@ module dt_ana_model (
     return eta_value[code_value]
            * (table_out[code_value][index]
               + fraction * (table_out[code_value][index + 1] - table_out[code_value][index]));
-  endfunction
-
-  // SETTLING MEMORY
-  // eta is measured on a pattern to which the chip before adds nothing, so it already holds the share
-  // m that a chip loses; what the VGA passes of the chip before is then m/(1 - m) of it, relative to eta.
-  // Only the line of several sensors carries it. On the main code alone the chip before adds nothing
-  // over a symbol but for the leak's weighting (0.2 uV at ss_hot), so the ports' path and
-  // symbol_output() leave it out and keep the single channel's figures.
-  function automatic real settled(input int code_value, input real v_now, input real v_before);
-    real share;
-    share = memory_value[code_value];
-    if (share == 0.0) return v_now;
-    return v_now + share / (1.0 - share) * v_before;
   endfunction
 
   // INTEGRATOR
@@ -170,129 +135,18 @@ module dt_ana_model (
       out_v = 0.0;
       drive_reset = drive ? 1.0 : 0.0;
       first_chip = 1'b1;
-      chip_index = 0;
-      for (int i = 0; i < lanes; i++) begin
-        lane_out[i] = 0.0;
-        sensor_reset[i] = sensor_level[i];
-      end
     end else if (pn !== pnb) begin
-      real v_in;
-      real v_now;
       real v_vga;
-      if (lanes > 0 && chip_index >= CHIPS)
-        $fatal(1, "dt_ana_model: more than %0d chips integrated without a reset", CHIPS);
-      if (lanes == 0)
-        v_in = step_v * ((drive ? 1.0 : 0.0) - drive_reset);
-      else
-        v_in = line_input(chip_index);
-      v_now = vga(code, v_in);
-      if (first_chip)
-        vga_before = vga(code, 0.0);
-      v_vga = (lanes == 0) ? v_now : settled(code, v_now, vga_before);
-      vga_before = v_now;
-      if (lanes == 0)
-        out_v = integrate(out_v, pn ? v_vga : -v_vga, first_chip);
-      else begin
-        for (int i = 0; i < lanes; i++)
-          lane_out[i] = integrate(lane_out[i], lane_code[i][chip_index] ? v_vga : -v_vga, first_chip);
-        out_v = lane_out[0];
-      end
+      v_vga = vga(code, step_v * ((drive ? 1.0 : 0.0) - drive_reset));
+      out_v = integrate(out_v, pn ? v_vga : -v_vga, first_chip);
       first_chip = 1'b0;
-      chip_index++;
     end
   end
-
-  // The VGA input is the sum of every sensor's change since the last reset, so the table is read at
-  // the sum (a sum outside it is fatal, as for one sensor).
-  function automatic real line_input(input int chip);
-    real sum;
-    sum = 0.0;
-    for (int i = 0; i < lanes; i++) begin
-      if (sensor_sign[i] != 0)
-        sensor_level[i] = lane_code[i][chip] ^ (sensor_sign[i] < 0);
-      sum += sensor_step[i] * ((sensor_level[i] ? 1.0 : 0.0) - (sensor_reset[i] ? 1.0 : 0.0));
-    end
-    return sum;
-  endfunction
-
-  // REFERENCE LOADING
-  // Each dt_sa draws (V_ref + V_lane)/1 MOhm, in differential terms, through the reference's source,
-  // so lanes that sit positive lower every threshold.
-  // The comparator errors were measured with one dt_sa on a 2 kOhm source, so they hold that lane's
-  // own share at that source; only the difference to it and the other lanes' shares are added.
-  function automatic real reference_shift(input real reference, input int lane);
-    real shift;
-    shift = (OFFSET_SOURCE_OHMS - source_ohms) * (reference + lane_out[lane]);
-    for (int j = 0; j < lanes; j++)
-      if (j != lane) shift -= source_ohms * (reference + lane_out[j]);
-    return shift / SUBTRACTION_OHMS;
-  endfunction
 
   always @(posedge clk_cmp) begin
-    if (lanes == 0) begin
-      cmp_a = out_v > ref_a + threshold_error(ref_a, 1'b1);
-      cmp_b = out_v > ref_b + threshold_error(ref_b, 1'b0);
-    end else begin
-      real error_a;
-      real error_b;
-      error_a = threshold_error(ref_a, 1'b1);
-      error_b = threshold_error(ref_b, 1'b0);
-      for (int i = 0; i < lanes; i++) begin
-        lane_cmp_a[i] = lane_out[i] > ref_a + error_a + reference_shift(ref_a, i);
-        lane_cmp_b[i] = lane_out[i] > ref_b + error_b + reference_shift(ref_b, i);
-      end
-      cmp_a = lane_cmp_a[0];
-      cmp_b = lane_cmp_b[0];
-    end
+    cmp_a = out_v > ref_a + threshold_error(ref_a, 1'b1);
+    cmp_b = out_v > ref_b + threshold_error(ref_b, 1'b0);
   end
-
-  // LINE SET-UP
-  // A line of count sensors and lanes, whose references come through source Ohms.
-  task automatic set_line(input int count, input real source);
-    if (count < 1 || count > LANES_MAX)
-      $fatal(1, "dt_ana_model: %0d sensors on a line, 1 to %0d", count, LANES_MAX);
-    if (source < 0.0 || source > 1.0e4)
-      $fatal(1, "dt_ana_model: reference source of %g Ohm", source);
-    lanes = count;
-    source_ohms = source;
-    for (int i = 0; i < count; i++) begin
-      lane_shift[i] = -1;
-      sensor_step[i] = 0.0;
-      sensor_sign[i] = 1;
-      sensor_level[i] = 1'b0;
-      sensor_reset[i] = 1'b0;
-      lane_out[i] = 0.0;
-      lane_cmp_a[i] = 1'b0;
-      lane_cmp_b[i] = 1'b0;
-    end
-  endtask
-
-  // Sensor and lane index on the code of the given shift, with its step in V.
-  task automatic set_sensor(input int index, input int shift, input real step);
-    if (index < 0 || index >= lanes)
-      $fatal(1, "dt_ana_model: sensor %0d on a line of %0d", index, lanes);
-    if (shift < 0 || shift > CHIPS - 2)
-      $fatal(1, "dt_ana_model: shift %0d is not 0 to %0d chips", shift, CHIPS - 2);
-    if (step <= 0.0 || step > 0.1)
-      $fatal(1, "dt_ana_model: sensor step %g V is not within 0 to 100 mV", step);
-    for (int i = 0; i < lanes; i++)
-      if (i != index && lane_shift[i] == shift)
-        $fatal(1, "dt_ana_model: sensors %0d and %0d share shift %0d", i, index, shift);
-    lane_shift[index] = shift;
-    sensor_step[index] = step;
-    for (int chip = 0; chip < CHIPS - 1; chip++)
-      lane_code[index][chip] = main_code[(chip + shift) % (CHIPS - 1)];
-    lane_code[index][CHIPS - 1] = 1'b0;
-  endtask
-
-  // The sign of one sensor from the next frame on; set it before the frame's first chip.
-  task automatic set_sign(input int index, input int value);
-    if (index < 0 || index >= lanes)
-      $fatal(1, "dt_ana_model: sensor %0d on a line of %0d", index, lanes);
-    if (value < -1 || value > 1)
-      $fatal(1, "dt_ana_model: sign %0d of sensor %0d", value, index);
-    sensor_sign[index] = value;
-  endtask
 
   initial begin
     out_v = 0.0;
@@ -316,7 +170,6 @@ module dt_ana_model (
     if (handle == 0)
       $fatal(1, "dt_ana_model: cannot open parameter file '%s'", path);
     foreach (table_loaded[i]) table_loaded[i] = 1'b0;
-    foreach (memory_value[i]) memory_value[i] = 0.0;
     {seen_gain, seen_leak, seen_start, seen_high, seen_low, seen_vos, seen_residue} = '0;
     {seen_eta, seen_grid, seen_refs, seen_a, seen_b} = '0;
     while (!$feof(handle)) begin
@@ -340,16 +193,6 @@ module dt_ana_model (
             eta_value[c] = value;
           end
           seen_eta = 1;
-        end
-        // Optional: files of one sensor (logic cases, the no-signal model) leave it out, and for one
-        // sensor on the main code the chip before adds nothing over a symbol.
-        "memory": begin
-          for (int c = 0; c < 16; c++) begin
-            read_real(handle, key, value);
-            if (value < 0.0 || value >= 0.5)
-              $fatal(1, "dt_ana_model: %s: memory %g at code %0d", path, value, c);
-            memory_value[c] = value;
-          end
         end
         "grid": begin
           read_count(handle, key, count);

@@ -33,16 +33,10 @@ proc blocks::setup {name} {
 proc blocks::bench_body {path} {
     variable root
     variable folder
-    global env
     set lines [lrange [split [dt::read_text [file join $root benches $path] bench] \n] 1 end]
-    set supplied [blocks::header_parameters [dt::read_text $env(SIGNOFF_HEADER) header]]
     set kept {}
     foreach line $lines {
         if {[regexp {^\.lib\s} $line] || [regexp {^\.include \.\./build/netlist/} $line]} continue
-        if {[regexp {^\.param\s} $line]} {
-            set line [blocks::without_parameters $line $supplied]
-            if {$line eq ""} continue
-        }
         if {[regexp {^\.include (\S+)} $line -> file]} {
             set line ".include [file normalize [file join $root benches $file]]"
         }
@@ -58,32 +52,6 @@ proc blocks::bench_body {path} {
         lappend kept $line
     }
     return [join $kept \n]
-}
-
-# Names that the corner's header sets with .param. ngspice keeps the last of two values, so a deck's own
-# vdd of 1.8 V would override the corner's supply.
-proc blocks::header_parameters {text} {
-    set names {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
-            foreach {- name} [regexp -all -inline {(\w+)\s*=} $assignments] {
-                lappend names [string tolower $name]
-            }
-        }
-    }
-    return $names
-}
-
-# A .param line less the assignments of the given names, or nothing if none is left.
-proc blocks::without_parameters {line names} {
-    set kept {}
-    foreach assignment [regexp -all -inline {\w+\s*=\s*(?:\{[^\}]*\}|'[^']*'|\S+)} [regsub {^\.param\s+} $line {}]] {
-        regexp {^(\w+)} $assignment -> name
-        if {[string tolower $name] ni $names} {
-            lappend kept $assignment
-        }
-    }
-    return [expr {[llength $kept] ? ".param [join $kept { }]" : ""}]
 }
 
 # The bench text with its control block replaced.
@@ -104,7 +72,7 @@ proc blocks::replace {text pattern replacement} {
     return $text
 }
 
-proc blocks::write_deck {name text} {
+proc blocks::run_deck {name text} {
     variable folder
     variable cells
     global env
@@ -117,49 +85,18 @@ proc blocks::write_deck {name text} {
     puts $handle $text
     puts $handle ".end"
     close $handle
-    return $deck
-}
-
-# ngspice returns non-zero on some warnings, so the log decides.
-proc blocks::read_log {name} {
-    variable folder
-    set output [dt::read_text [file join $folder $name.log] log]
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        # ngspice returns non-zero on some warnings, so the log decides
+    }
+    cd $here
+    set output [dt::read_text $log log]
     if {[regexp -line {^(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small).*$} $output message]} {
         blocks::fail "$name failed: $message"
     }
     return $output
-}
-
-proc blocks::run_deck {name text} {
-    variable folder
-    set deck [blocks::write_deck $name $text]
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b $deck >& [file join $folder $name.log]}
-    cd $here
-    return [blocks::read_log $name]
-}
-
-# Decks that need nothing from each other run side by side, one ngspice thread each. Takes a list of
-# name and text pairs and returns a dict of their logs.
-proc blocks::run_decks {runs} {
-    variable folder
-    set here [pwd]
-    cd $folder
-    set pipes {}
-    foreach {name text} $runs {
-        set deck [blocks::write_deck $name $text]
-        lappend pipes [open "|ngspice -b [list $deck] >& [list [file join $folder $name.log]]" w]
-    }
-    foreach pipe $pipes {
-        catch {close $pipe}
-    }
-    cd $here
-    set logs {}
-    foreach {name text} $runs {
-        dict set logs $name [blocks::read_log $name]
-    }
-    return $logs
 }
 
 proc blocks::figure {output name} {

@@ -1,5 +1,6 @@
 package require csv
 package require json
+package require sha256
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -7,23 +8,33 @@ namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable drawn {dt_core dt_mixer dt_integ dt_sa}
 
-    # What each bench simulates: blocks, or words for a model or logic bench; mc gives it by figure,
-    # first match first
+    # Blocks that each bench simulates; model and logic benches name what they run instead, and a
+    # bench whose figures come from different runs gives them by figure, first match first.
     variable benches {
-        {vga_dc vga_dc4 vga_ac loop}            {blocks {dt_core dt_mixer dt_integ}}
-        {channel power drift nosig noise multi} {blocks {dt_core dt_mixer dt_integ dt_sa}}
-        startup                                 {blocks {dt_core dt_integ}}
-        {sa sa4}                                {blocks {dt_sa}}
-        {bias_temp core}                        {blocks {dt_core}}
-        trim                                    {model}
-        {agree agree4}                          {"model, and dt_core, dt_mixer, dt_integ and dt_sa extracted"}
-        logic                                   {"dt_trim RTL in Icarus"}
-        flow                                    {"dt_trim through the OpenROAD flow"}
-        mc {figures {
-            offset_* {blocks {dt_sa}}
-            vos_mv   {blocks {dt_core dt_mixer dt_integ dt_sa}}
-            *        {"model, with the offsets of the same seed's block runs"}
-        }}
+        vga_dc     {blocks {dt_core dt_mixer dt_integ}}
+        vga_dc4    {blocks {dt_core dt_mixer dt_integ}}
+        vga_ac     {blocks {dt_core dt_mixer dt_integ}}
+        channel    {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        power      {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        loop       {blocks {dt_core dt_mixer dt_integ}}
+        startup    {blocks {dt_core dt_integ}}
+        sa         {blocks {dt_sa}}
+        drift      {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        bias_temp  {blocks {dt_core}}
+        sa_offset  {blocks {dt_sa}}
+        offset     {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        nosig      {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        noise      {blocks {dt_core dt_mixer dt_integ dt_sa}}
+        core       {blocks {dt_core}}
+        trim       {model "model"}
+        agree      {model "model, and dt_core, dt_mixer, dt_integ and dt_sa extracted"}
+        mc         {figures {
+                        offset_* {blocks {dt_sa}}
+                        vos_mv   {blocks {dt_core dt_mixer dt_integ dt_sa}}
+                        *        {model "model, with the offsets of the same seed's block runs"}
+                    }}
+        logic      {own "dt_trim RTL in Icarus"}
+        flow       {own "dt_trim through the OpenROAD flow"}
     }
 
     # Ports of dt_ana: direction, level and use
@@ -50,18 +61,6 @@ namespace eval datasheet {
         cmp_b   {output "CMOS" "latch of comparator b, high when outp - outn > refb_p - refb_n"}
         vcmo    {output "about 0.9 V" "integrator output common mode, for the references"}
     }
-
-    variable noiseFigures {out_noise_rms_uv out_noise_vga_uv out_noise_after_uv vga_noise_nv_rthz
-        vga_in_noise_nv_rthz resistor_noise_ratio out_noise_static_uv}
-
-    # Multi-channel mode: each row with the corners it must hold
-    variable multiRows {
-        multi_symbols {tt ss_cold}  multi_sign_errors {tt ss_cold}  multi_silent_lane {tt}
-        multi_power {tt}  multi_reference_loading {tt}  multi_model_agreement {tt}
-    }
-    variable lanes 4
-
-    variable tableHeader "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 }
 
 # Tcl takes nan and inf for numbers, which no figure may be.
@@ -69,14 +68,28 @@ proc datasheet::finite {value} {
     return [dt::is_number $value]
 }
 
-# RUN FILES
+# REPORT
 proc datasheet::read_report {path} {
-    set text [dt::read_text $path report]
-    if {[catch {json::json2dict $text} report]} {
+    if {![file readable $path]} {
+        error "no report $path: run the whole signoff run first"
+    }
+    if {[catch {json::json2dict [dt::read_text $path report]} report]} {
         error "report $path is not JSON: $report"
     }
-    if {![dict exists $report name] || ![dict exists $report verdict]} {
-        error "report $path has no name or no verdict"
+    if {[catch {dict get $report checks spec items} items]} {
+        error "report $path has no spec section"
+    }
+    foreach key {name verdict} {
+        if {![dict exists $report $key]} {
+            error "report $path has no $key"
+        }
+    }
+    foreach item $items {
+        foreach key {name status text} {
+            if {![dict exists $item $key]} {
+                error "report $path: a spec item has no $key"
+            }
+        }
     }
     return $report
 }
@@ -91,42 +104,35 @@ proc datasheet::run_label {folder} {
     if {![file exists $path]} {
         return "design run in $folder, [datasheet::file_time $folder]"
     }
-    return "whole run of [dict get [datasheet::read_report $path] name], report of [datasheet::file_time $path]"
+    set report [datasheet::read_report $path]
+    return "whole run of [dict get $report name], report of [datasheet::file_time $path]"
 }
 
-# spec/table.md, a row a line; a bar inside a cell is written \|.
-proc datasheet::read_table {path} {
-    variable tableHeader
-    set lines [split [string trimright [dt::read_text $path "results table"] \n] \n]
-    if {[lindex $lines 0] ne $tableHeader} {
-        error "$path:1: not signoff's results table header"
+# Inputs of the run that changed after it started. signoff hashes them when it writes the report,
+# so a file edited during the run keeps its hash and is caught by its time instead.
+proc datasheet::changed_inputs {report root start} {
+    set changed {}
+    if {![dict exists $report inputs]} {
+        return $changed
     }
-    set rows {}
-    set lineNumber 2
-    foreach line [lrange $lines 2 end] {
-        incr lineNumber
-        set cells [lmap cell [split [string map {\\| \x01} $line] |] {string trim [string map {\x01 |} $cell]}]
-        lassign [lrange $cells 1 8] about limit worst unit where
-        if {[llength $cells] != 10 || [lindex $cells 0] ne "" || $about eq ""
-                || ![regexp {^(at least \S+(, at most \S+)?|at most \S+|no limit)$} $limit]} {
-            error "$path:$lineNumber: unparsed line '$line'"
+    dict for {path hash} [dict get $report inputs] {
+        set file [file join $root $path]
+        if {![file exists $file] || [file mtime $file] > $start || [sha2::sha256 -hex -filename $file] ne $hash} {
+            lappend changed [file normalize $file]
         }
-        if {$worst ne "" && ![datasheet::finite $worst]} {
-            error "$path:$lineNumber: worst '$worst' is not a number"
-        }
-        lappend rows [dict create line $lineNumber about $about limit $limit worst $worst unit $unit \
-            where $where status [lindex $cells 8]]
     }
-    return $rows
+    set prefix [string length [file normalize $root]/]
+    return [lsort -unique [lmap file $changed {string range $file $prefix end}]]
 }
 
-# spec/values.csv as row and lines {where value unit netlist}, each row's lines together, in file order.
+# VALUES
+# spec/values.csv of the same run: row, where, value, unit, netlist.
 proc datasheet::read_values {path} {
     set lines [split [string trim [dt::read_text $path "values file"]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path:1: unexpected header '[lindex $lines 0]'"
+        error "$path: unexpected header '[lindex $lines 0]'"
     }
-    set groups {}
+    set values {}
     set lineNumber 1
     foreach line [lrange $lines 1 end] {
         incr lineNumber
@@ -137,223 +143,239 @@ proc datasheet::read_values {path} {
         if {![datasheet::finite $value]} {
             error "$path:$lineNumber: value '$value' of $row is not a number"
         }
-        if {[lindex $groups end-1] ne $row} {
-            lappend groups $row {}
-        }
-        lset groups end [linsert [lindex $groups end] end [list $where $value $unit $netlist]]
+        dict lappend values $row [list $where $value $unit $netlist]
     }
-    return $groups
+    return $values
 }
 
+# Margin of a value to a limit as the report words it; negative when the limit is missed.
+proc datasheet::margin {value limit} {
+    if {![datasheet::finite $value]} {
+        error "value '$value' is not a number"
+    }
+    set low -Inf
+    set high Inf
+    if {![regexp {^at least (\S+), at most (\S+)$} $limit -> low high]
+            && ![regexp {^at least (\S+)$} $limit -> low]
+            && ![regexp {^at most (\S+)$} $limit -> high]} {
+        error "limit '$limit' is neither 'at least', 'at most' nor both"
+    }
+    if {![string is double -strict $low] || ![string is double -strict $high]} {
+        error "limit '$limit' is not a number"
+    }
+    return [expr {min($value - $low, $high - $value)}]
+}
+
+# The worst of a row's values, the one with the least margin; the first of equals.
+proc datasheet::worst {values limit} {
+    if {![llength $values]} {
+        error "no values to pick a worst from"
+    }
+    set worst [lindex $values 0]
+    set least [datasheet::margin $worst $limit]
+    foreach value [lrange $values 1 end] {
+        set margin [datasheet::margin $value $limit]
+        if {$margin < $least} {
+            set worst $value
+            set least $margin
+        }
+    }
+    return $worst
+}
+
+# PENDING
 proc datasheet::read_pending {path} {
     set rows {}
+    set lineNumber 0
     foreach line [split [dt::read_text $path "pending list"] \n] {
-        if {[regexp {^\s*(#.*)?$} $line]} continue
-        if {![regexp {^\s*(\S+)\s+(.*\S)} $line -> key reason]} {
-            error "$path: no reason after '$line'"
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            error "$path:$lineNumber: no reason after '$line'"
         }
         lappend rows $key $reason
     }
     return $rows
 }
 
-# The bench and figure of every [[spec]] row of a configuration and its include.
-proc datasheet::row_benches {path root} {
-    set text [dt::read_text [file join $root $path] configuration]
-    set benches {}
-    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
-        set benches [datasheet::row_benches $included $root]
-    }
-    foreach block [lrange [split [string map {"[[" \x01} $text] \x01] 1 end] {
-        if {![string match {spec]]*} $block]} continue
-        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
-                || ![regexp -line {^figure\s*=\s*"([^".]+)\.([^"]+)"} $block -> bench figure]} {
-            error "$path: a \[\[spec\]\] row without a name or a BENCH.FIGURE"
+# The reason that pending gives a row of a configuration, or "" when it has none.
+proc datasheet::pending_reason {pending config row} {
+    foreach {key reason} $pending {
+        if {[string match $key "$config:spec:$row"]} {
+            return $reason
         }
-        dict set benches $name [list $bench $figure]
     }
-    return $benches
+    return ""
 }
 
-# Transistor corner, supply, temperature, resistor and capacitor corner and the sensor drivers'
-# supply, as a run deck sets them.
+# NETLISTS AND DECKS
+proc datasheet::subckt_ports {path cell} {
+    set text [string map {"\n+" " "} [dt::read_text $path netlist]]
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$path defines no subcircuit $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# Transistor corner, supply, temperature, resistor and capacitor corner, and the sensor drivers'
+# supply where the configuration sets one, of a run deck.
 proc datasheet::deck_conditions {path} {
     set text [dt::read_text $path "run deck"]
-    set number {-?[\d.]+(?:e-?\d+)?}
-    if {![regexp -line "^\\* run at (\\w+), ($number) V, ($number) C" $text -> process vdd temp]} {
+    if {![regexp -line {^\* run at (\w+), (\S+) V, (\S+) C} $text -> process vdd temp]} {
         error "$path: no '* run at PROCESS, VDD V, TEMP C' line"
     }
     if {![regexp -line {combined/rescap/res_(\w+)__cap_(\w+)\.spice} $text -> res cap]} {
         error "$path: no resistor and capacitor corner"
     }
     set vdrv ""
-    if {[regexp -line {^\.param vdrv=(\S*)} $text -> vdrv] && ![datasheet::finite $vdrv]} {
-        error "$path: vdrv '$vdrv' is not a number"
+    regexp -line {^\.param vdrv=(\S+)} $text -> vdrv
+    foreach value [list $vdd $temp {*}$vdrv] {
+        if {![string is double -strict $value]} {
+            error "$path: '$value' is not a number"
+        }
     }
     return [dict create process $process vdd $vdd temp $temp res $res cap $cap vdrv $vdrv]
 }
 
-# The figures that a bench printed as "name = value" in one run's log.
-proc datasheet::log_figures {path names} {
-    set text [dt::read_text $path "bench log"]
-    if {[catch {concat {*}[lmap name $names {list $name [dt::log_value $text $name]}]} figures]} {
-        error "$path: $figures"
-    }
-    return $figures
-}
-
 # SOURCES
-# What a bench simulates; a block counts as extracted when it is in the list, by default every drawn block.
-proc datasheet::source {bench {figure ""} {extracted *}} {
+proc datasheet::source {bench {figure ""}} {
     variable benches
     variable drawn
-    set entry ""
-    foreach {names what} $benches {
-        if {$bench in $names} { set entry $what }
-    }
-    if {$entry eq ""} {
+    if {![dict exists $benches $bench]} {
         error "bench $bench has no entry in the datasheet's source table"
     }
-    if {[lindex $entry 0] eq "figures"} {
+    lassign [dict get $benches $bench] kind what
+    if {$kind eq "figures"} {
         if {$figure eq ""} {
             error "bench $bench gives its source by figure, and no figure was named"
         }
-        foreach {pattern what} [lindex $entry 1] {
-            if {[string match $pattern $figure]} { set entry $what; break }
+        foreach {pattern entry} $what {
+            if {[string match $pattern $figure]} {
+                lassign $entry kind what
+                break
+            }
         }
     }
-    if {[lindex $entry 0] ne "blocks"} {
-        return [lindex $entry 0]
+    if {$kind ne "blocks"} {
+        return $what
     }
-    set extracted [expr {$extracted eq "*" ? $drawn : $extracted}]
+    set extracted {}
+    set schematic {}
+    foreach block $what {
+        if {$block in $drawn} {
+            lappend extracted $block
+        } else {
+            lappend schematic $block
+        }
+    }
     set parts {}
-    set layout [lmap block [lindex $entry 1] {expr {$block in $extracted ? $block : [continue]}}]
-    set schematic [lmap block [lindex $entry 1] {expr {$block in $extracted ? [continue] : $block}}]
-    if {[llength $layout]} { lappend parts "[datasheet::words $layout] extracted" }
+    if {[llength $extracted]} { lappend parts "[datasheet::words $extracted] extracted" }
     if {[llength $schematic]} { lappend parts "[datasheet::words $schematic] schematic" }
     return [join $parts ", "]
 }
 
 proc datasheet::words {names} {
-    return [regsub {, ([^,]*)$} [join $names ", "] { and \1}]
+    if {[llength $names] < 2} {
+        return [lindex $names 0]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
-proc datasheet::unique {items} {
-    set kept {}
-    foreach item $items {
-        if {$item ni $kept} { lappend kept $item }
+# BENCH LOGS
+# The figures that a bench printed as "name = value" in one run's log.
+proc datasheet::log_figures {path names} {
+    set text [dt::read_text $path "bench log"]
+    set figures {}
+    foreach name $names {
+        if {[catch {dt::log_value $text $name} value]} {
+            error "$path: $value"
+        }
+        if {![datasheet::finite $value]} {
+            error "$path: $name = '$value' is not a number"
+        }
+        dict set figures $name $value
     }
-    return $kept
+    return $figures
 }
 
-# ONE RUN
-# signoff writes table.md and values.csv in the same row order, and a row with no figure has no
-# lines in values.csv, so each table line with a figure takes the next row of values.csv.
-proc datasheet::read_run {folder root} {
-    variable drawn
-    if {![file isdirectory $folder]} {
-        error "no run folder $folder"
+# CONFIGURATION ROWS
+# The configuration's text as the run read it: the work tree's copy when it is older than the run's
+# start, else the copy of the last commit before the run started. A copy edited since the run
+# started is never used.
+proc datasheet::config_text {path runStart root} {
+    set file [file join $root $path]
+    if {![file readable $file]} {
+        error "no configuration $path"
     }
-    set report [datasheet::read_report $folder/report.json]
-    set name [dict get $report name]
-    set tablePath $folder/spec/table.md
-    set valuesPath $folder/spec/values.csv
-    set groups [datasheet::read_values $valuesPath]
-    set benches [datasheet::row_benches signoff/$name.toml $root]
-    set extracted [lmap block $drawn {expr {[file exists $folder/cells/$block/flat.spice] ? $block : [continue]}}]
+    if {[file mtime $file] <= $runStart} {
+        return [list [dt::read_text $file configuration] "work tree"]
+    }
+    if {[catch {exec git -C $root log -1 --before=@$runStart --format=%H -- $path} commit] || $commit eq ""} {
+        error "$path changed after the run started and has no commit from before it: rerun the whole signoff run"
+    }
+    return [list [exec git -C $root show $commit:$path] "commit [string range $commit 0 6], the last before the run"]
+}
 
+# Every [[spec]] row of a configuration and its includes (bench, figure, limits, unit, samples,
+# statistic, stretch flag), its corners in order, and where each file was read.
+proc datasheet::config_rows {path runStart root} {
+    lassign [datasheet::config_text $path $runStart $root] text from
     set rows {}
-    set byName {}
     set corners {}
-    foreach line [datasheet::read_table $tablePath] {
-        set line [dict merge $line [dict create run $name name "" source "" entries {}]]
-        if {[dict get $line worst] ne ""} {
-            if {![llength $groups]} {
-                error "$tablePath:[dict get $line line]: no row of $valuesPath is left for '[dict get $line about]'"
+    set read {}
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        lassign [datasheet::config_rows $included $runStart $root] rows read corners
+    }
+    lappend read $path $from
+    foreach block [lrange [split [string map {"[[" \x01} $text] \x01] 1 end] {
+        if {[string match {corner]]*} $block]} {
+            if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> corner]} {
+                error "$path: a \[\[corner\]\] without a name"
             }
-            set groups [lassign $groups row entries]
-            if {![dict exists $benches $row]} {
-                error "$valuesPath: row $row of run $name is not in signoff/$name.toml"
+            lappend corners $corner
+            continue
+        }
+        if {![string match {spec]]*} $block]} continue
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
+                || ![regexp -line {^figure\s*=\s*"([^".]+)\.([^"]+)"} $block -> bench figure]} {
+            error "$path: a \[\[spec\]\] row without a name or a BENCH.FIGURE"
+        }
+        set row [dict create bench $bench figure $figure unit "" statistic "" samples 0 min "" max ""]
+        foreach key {unit statistic} {
+            if {[regexp -line "^$key\\s*=\\s*\"(\[^\"\]*)\"" $block -> value]} {
+                dict set row $key $value
             }
-            lassign [dict get $benches $row] bench figure
-            set blocks [expr {"schematic" in [lmap entry $entries {lindex $entry 3}] ? {} : $extracted}]
-            set line [dict merge $line [dict create name $row entries $entries \
-                source "$bench ([datasheet::source $bench $figure $blocks])"]]
-            lappend corners {*}[lmap entry $entries {lindex [split [lindex $entry 0] " ,"] 0}]
         }
-        if {[catch {datasheet::row_cells $line} cells]} {
-            error "$valuesPath: $cells"
+        foreach key {samples min max} {
+            if {[regexp -line "^$key\\s*=\\s*(\\S+)" $block -> value]} {
+                if {![string is double -strict $value]} {
+                    error "$path: row $name has $key = '$value', not a number"
+                }
+                dict set row $key $value
+            }
         }
-        dict set line cells $cells
-        if {[dict get $line name] ne ""} {
-            dict set byName [dict get $line name] $line
-        }
-        lappend rows $line
+        dict set row stretch [regexp -line {^stretch\s*=\s*true} $block]
+        dict set rows $name $row
     }
-    if {[llength $groups]} {
-        error "$valuesPath: row [lindex $groups 0] has no line in $tablePath"
-    }
-    return [dict create folder $folder name $name report $report rows $rows byName $byName \
-        corners [datasheet::unique $corners] time [datasheet::file_time $folder/report.json]]
-}
-
-# The cells of a row by corner: its values there, a statistic over seeds, or over seeds the worst
-# that signoff's table names.
-proc datasheet::row_cells {row} {
-    set cells {}
-    set plain {}
-    set seeds {}
-    foreach entry [dict get $row entries] {
-        lassign $entry where value
-        if {[regexp {^(\w+), (\w+) of (\d+) samples$} $where -> corner statistic count]} {
-            dict set cells $corner "[datasheet::number $value] ($statistic of $count seeds)"
-        } elseif {[regexp {^(\w+) sample \d+$} $where -> corner]} {
-            dict lappend seeds $corner $value
-        } elseif {[regexp {^\w+$} $where]} {
-            dict lappend plain $where [datasheet::number $value]
-        } else {
-            error "unexpected place '$where' of row [dict get $row name]"
-        }
-    }
-    dict for {corner values} $plain {
-        dict set cells $corner [join $values ", "]
-    }
-    dict for {corner values} $seeds {
-        set values [lsort -real $values]
-        if {[string match "$corner sample *" [dict get $row where]]} {
-            dict set cells $corner "[datasheet::number [dict get $row worst]] (worst of [llength $values] seeds)"
-        } else {
-            dict set cells $corner "[datasheet::number [lindex $values 0]] to [datasheet::number [lindex $values end]] over [llength $values] seeds"
-        }
-    }
-    return $cells
-}
-
-# A row's value at one place, or its worst and the place that signoff's table names.
-proc datasheet::value {run row {where ""}} {
-    if {![dict exists $run byName $row]} {
-        error "run [dict get $run name] holds no value of row $row"
-    }
-    set line [dict get $run byName $row]
-    if {$where eq ""} {
-        return [list [dict get $line worst] [dict get $line where]]
-    }
-    foreach entry [dict get $line entries] {
-        if {[lindex $entry 0] eq $where} { return [lindex $entry 1] }
-    }
-    error "run [dict get $run name] holds no value of row $row at $where"
+    return [list $rows $read $corners]
 }
 
 # RST
 proc datasheet::list_table {header rows {widths {}}} {
     set text ".. list-table::\n   :header-rows: 1\n"
     if {[llength $widths]} {
-        append text "   :widths: $widths\n"
+        append text "   :widths: [join $widths { }]\n"
     }
+    append text \n
     foreach row [linsert $rows 0 $header] {
-        append text "\n   * - [join $row "\n     - "]"
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
     }
-    return "$text\n\n"
+    return "$text\n"
 }
 
 proc datasheet::heading {title {mark -}} {
@@ -364,81 +386,250 @@ proc datasheet::number {value} {
     if {![datasheet::finite $value]} {
         error "'$value' is not a number"
     }
-    return [expr {$value == 0 ? 0 : [format %.4g $value]}]
+    if {$value == 0} {
+        return 0
+    }
+    return [format %.4g $value]
 }
 
 proc datasheet::figure {path caption {width 80%}} {
     return ".. figure:: [file tail $path]\n   :width: $width\n\n   $caption\n\n"
 }
 
-# Rows at the given corners: blank where a row is not held, "not run" with no value.
-proc datasheet::rows_table {rows corners} {
-    set table {}
-    foreach row $rows {
-        set name [expr {[dict get $row name] eq "" ? "" : "``[dict get $row name]``"}]
-        set limit [regsub {^at least (\S+), at most (\S+)$} [dict get $row limit] {\1 to \2}]
-        set cells [list $name [dict get $row about] [string trim "$limit [dict get $row unit]"]]
-        set notRun [expr {[dict size [dict get $row cells]] ? "" : "not run"}]
-        foreach corner $corners {
-            lappend cells [expr {[dict exists $row cells $corner] ? [dict get $row cells $corner] : $notRun}]
-            set notRun ""
+# The bounds of a limit as numbers, so that 0.40 and 0.4 compare equal.
+proc datasheet::limit_numbers {limit} {
+    set numbers {}
+    foreach word [split [string map {, ""} $limit]] {
+        if {[string is double -strict $word]} {
+            lappend numbers [expr {double($word)}]
+        } elseif {$word ni {at least most}} {
+            error "limit '$limit' holds '$word'"
         }
-        lappend table [concat $cells [list [dict get $row status] [dict get $row source] [dict get $row run]]]
     }
-    return [datasheet::list_table [concat Row Quantity Limit $corners Status Source Run] $table]
+    return $numbers
 }
 
-# A plot is shown when make plots drew it after the run's report was written. When the run holds no
-# data for it, the datasheet says so; when the data is there but the plot is missing or older, the
-# plots must be drawn first.
-proc datasheet::plot {run docFolder file bench data title caption} {
-    set path [file join $docFolder $file]
-    set report [file join [dict get $run folder] report.json]
-    if {[file exists $path] && [file mtime $path] >= [file mtime $report]} {
-        return [datasheet::figure $path "$caption Drawn by ``make plots`` from run [dict get $run name] ([dict get $run time]), source: [datasheet::source $bench]."]
+# The limit as the table shows it, with its unit.
+proc datasheet::limit_text {row} {
+    set low [dict get $row min]
+    set high [dict get $row max]
+    set unit [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high$unit"
     }
-    if {[llength [glob -nocomplain -directory [file join [dict get $run folder] spec $bench] */$data]]} {
-        error "$path is missing or older than $report: run make plots first"
+    return "[datasheet::row_limit $row]$unit"
+}
+
+# The limit of a configuration row in the report's words.
+proc datasheet::row_limit {row} {
+    set low [dict get $row min]
+    set high [dict get $row max]
+    if {$low ne "" && $high ne ""} {
+        return "at least $low, at most $high"
+    } elseif {$low ne ""} {
+        return "at least $low"
+    } elseif {$high ne ""} {
+        return "at most $high"
     }
-    return "The plot of $title is not drawn, because run [dict get $run name] holds no $data of the $bench bench.\n\n"
+    error "a row with neither min nor max"
+}
+
+# ONE RUN
+# The report's word on each row: its items for binding rows, its notes for stretch rows. The corners
+# item of a block's report is the tool's own check, not a row.
+proc datasheet::report_rows {report} {
+    set rows {}
+    foreach item [dict get $report checks spec items] {
+        if {[dict get $item name] eq "corners"} continue
+        dict set rows [dict get $item name] [dict create status [dict get $item status] text [dict get $item text]]
+    }
+    set notes [expr {[dict exists $report checks spec notes] ? [dict get $report checks spec notes] : {}}]
+    foreach note $notes {
+        if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> name status text]} {
+            regsub { on the \w+$} $status "" status
+            dict set rows $name [dict create status $status text $text]
+        }
+    }
+    return $rows
+}
+
+# The cells of a row from its values: by corner, a sigma over seeds, or the worst over seeds. The
+# worst over every corner or seed is returned too, to hold against the report's figure.
+proc datasheet::row_cells {entries limit} {
+    set corners {}
+    set seeds {}
+    set cells {}
+    set values {}
+    foreach entry $entries {
+        lassign $entry where value
+        if {[regexp {^(\w+), (\w+) of (\d+) samples$} $where -> corner statistic count]} {
+            dict set cells $corner "[datasheet::number $value] ($statistic of $count seeds)"
+            lappend values $value
+        } elseif {[regexp {^(\w+) sample (\d+)$} $where -> corner sample]} {
+            dict lappend seeds $corner $value
+        } elseif {[regexp {^\w+$} $where]} {
+            dict lappend corners $where [datasheet::number $value]
+            lappend values $value
+        } else {
+            error "unexpected place '$where' in the values file"
+        }
+    }
+    dict for {corner list} $seeds {
+        set worst [datasheet::worst $list $limit]
+        dict set cells $corner "[datasheet::number $worst] (worst of [llength $list] seeds)"
+        lappend values $worst
+    }
+    dict for {corner list} $corners {
+        dict set cells $corner [join $list ", "]
+    }
+    set worst [expr {[llength $values] ? [datasheet::worst $values $limit] : ""}]
+    return [list $cells $worst]
+}
+
+# Everything the datasheet takes from one whole run of a configuration.
+proc datasheet::read_run {folder pending root} {
+    set report [datasheet::read_report [file join $folder report.json]]
+    set name [dict get $report name]
+    set marker [file join $folder .signoff]
+    if {![file exists $marker]} {
+        error "$folder has no .signoff marker, so the run's start is unknown"
+    }
+    set start [file mtime $marker]
+    lassign [datasheet::config_rows signoff/$name.toml $start $root] rows read corners
+    if {![llength $corners]} {
+        error "signoff/$name.toml and its includes name no corner"
+    }
+    set values [datasheet::read_values [file join $folder spec values.csv]]
+    set reported [datasheet::report_rows $report]
+
+    # every bench that ran and every row needs a source
+    variable benches
+    foreach bench [glob -nocomplain -tails -type d -directory [file join $folder spec] *] {
+        if {![dict exists $benches $bench]} {
+            error "bench $bench has no entry in the datasheet's source table"
+        }
+    }
+
+    set table {}
+    dict for {row definition} $rows {
+        if {![dict exists $reported $row]} {
+            error "row $row of signoff/$name.toml is not in [file join $folder report.json]"
+        }
+        set status [dict get $reported $row status]
+        set text [dict get $reported $row text]
+        set limit [datasheet::row_limit $definition]
+        if {[regexp {\(([^)]+)\)} $text -> words] && [datasheet::limit_numbers $words] ne [datasheet::limit_numbers $limit]} {
+            error "row $row: the report gives the limit '$words', the configuration '$limit'"
+        }
+        set figure [expr {[dict exists $report figures spec.$row] ? [dict get $report figures spec.$row] : ""}]
+        set entries [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
+        lassign [datasheet::row_cells $entries $limit] cells worst
+        if {$worst ne "" && ($figure eq "" || abs($worst - $figure) > 1e-6 * max(1.0, abs($figure)))} {
+            error "row $row: the worst of spec/values.csv is $worst, the report's figure '$figure', so the values file is not this run's"
+        }
+        if {$worst eq "" && $figure ne ""} {
+            error "row $row: the report has a figure, but spec/values.csv has no value"
+        }
+        dict set table $row [dict create definition $definition limit $limit cells $cells figure $figure \
+            status $status text $text reason [datasheet::pending_reason $pending $name $row] \
+            source [datasheet::source [dict get $definition bench] [dict get $definition figure]]]
+    }
+    dict for {row word} $reported {
+        if {![dict exists $rows $row]} {
+            error "row $row of [file join $folder report.json] is not in signoff/$name.toml as the run read it"
+        }
+    }
+
+    # the conditions of each corner, as the decks of the run set them
+    set conditions {}
+    foreach corner $corners {
+        set decks [lsort [glob -nocomplain -directory [file join $folder spec] */$corner/run.sp]]
+        if {![llength $decks]} {
+            error "no run deck at corner $corner in $folder"
+        }
+        dict set conditions $corner [datasheet::deck_conditions [lindex $decks 0]]
+    }
+
+    return [dict create folder $folder name $name report $report corners $corners table $table \
+        conditions $conditions read $read start $start \
+        time [datasheet::file_time [file join $folder report.json]] \
+        changed [datasheet::changed_inputs $report $root $start]]
+}
+
+# The status of a row as the datasheet prints it.
+proc datasheet::row_status {entry} {
+    set status [dict get $entry status]
+    set reason [dict get $entry reason]
+    if {[dict get $entry definition stretch]} {
+        return "stretch, $status"
+    }
+    if {$status eq "pass"} {
+        return pass
+    }
+    if {$reason ne ""} {
+        return "pending: $reason"
+    }
+    return "$status: [dict get $entry text]"
+}
+
+# The cell of a row at a corner: blank where the row is not held, "not run" when it has no value.
+proc datasheet::row_cell {entry corner} {
+    set cells [dict get $entry cells]
+    if {![dict size $cells]} {
+        return [expr {$corner eq "tt" ? "not run" : ""}]
+    }
+    if {![dict exists $cells $corner]} {
+        return ""
+    }
+    return [dict get $cells $corner]
+}
+
+# NOISE
+variable datasheet::noiseFigures {out_noise_rms_uv out_noise_vga_uv out_noise_after_uv out_noise_static_uv
+    vga_noise_nv_rthz vga_in_noise_nv_rthz vga_noise_10k_nv_rthz resistor_noise_ratio}
+
+# The noise bench's figures at every corner of the run, or "" when the run had no noise bench.
+proc datasheet::noise {run} {
+    variable noiseFigures
+    set folder [file join [dict get $run folder] spec noise]
+    if {![file isdirectory $folder]} {
+        return ""
+    }
+    set figures {}
+    foreach corner [dict get $run corners] {
+        dict set figures $corner [datasheet::log_figures [file join $folder $corner run.log] $noiseFigures]
+    }
+    return $figures
 }
 
 # SECTIONS
-proc datasheet::intro_section {} {
-    variable drawn
-    set text "dawn-trim is a capacitive-sensor read channel for a wearable health-patch SoC, a hard macro on "
-    append text "SKY130 at 1.8 V. The sensor is excited with a 128-chip code at 5 MHz and its step of 10 to 40 mV "
-    append text "(differential) is read by correlation. A multi-tanh VGA, whose gain runs over 16 codes from at "
-    append text "most 0.4 to at least 1.9, amplifies the step, a passive double-balanced quad multiplies it by the "
-    append text "same code, and a resettable active-RC integrator sums one symbol. Only the matching code survives "
-    append text "the integration, so offsets ahead of the mixer and the codes of other channels cancel. Two "
-    append text "StrongARM comparators read the integrator output. The trim search sets the VGA code once at "
-    append text "production test, so that a symbol ends near 0.4 V whatever the spread of the sensor and its cable.\n\n"
-    append text "The VGA is a triplet of differential pairs sized n:1, 1:1 and 1:n with tails m:2:m into resistor "
-    append text "loads. A 4-bit binary-weighted current sink on an always-on base sets the tails, and a beta-multiplier "
-    append text "with a start-up circuit biases it, so that the gain tracks resistor ratios. The integrator is built "
-    append text "on cap_mim_m3_1 with resistive-sense common-mode feedback.\n\n"
-    set drawing "drawn in Magic, extracted (capacitance only)"
-    set rows [list [list dt_core "bias, current sink and VGA" $drawing] [list dt_mixer "transmission-gate quad" $drawing] \
-        [list dt_integ "active-RC integrator with CMFB" $drawing] [list dt_sa "StrongARM comparator with SR latch (two)" $drawing] \
-        {dt_trim "trim search, SystemVerilog" RTL}]
-    append text [datasheet::list_table {Block Function View} $rows {15 45 40}]
-    foreach cell [lsort $drawn] {
-        append text [datasheet::figure ${cell}_layout.png "$cell as drawn by ``layout/$cell.tcl``, pictured by ``make layout-png``." 50%]
-    }
-    return $text
-}
-
-proc datasheet::runs_section {runs} {
+proc datasheet::runs_section {runs root} {
     set text [datasheet::heading Runs]
-    append text "Every figure below comes from the last whole ``signoff run`` of each configuration. "
-    append text "The report carries no date, so a run is named by its configuration and the time of its report. "
-    append text "The results tables are signoff's own (``spec/table.md`` of each run), read line by line, with the "
-    append text "value at each corner from ``spec/values.csv`` of the same run.\n\n"
-    set rows [lmap run $runs {list [dict get $run name] "``signoff/[dict get $run name].toml``" "``[dict get $run folder]``" \
-        [dict get $run time] "SIGNOFF [dict get $run report verdict]" \
-        [expr {[dict exists $run report version] ? [dict get $run report version] : "unknown"}]}]
-    append text [datasheet::list_table {Run Configuration Folder {Report written} Verdict signoff} $rows]
+    append text "Every figure below comes from the last whole ``signoff run`` of each configuration, "
+    append text "read from its report and its run folders by ``make datasheet``. "
+    append text "The report carries no date, so a run is named by its configuration and the time of its report.\n\n"
+    set rows {}
+    foreach run $runs {
+        set version [expr {[dict exists $run report version] ? [dict get $run report version] : "unknown"}]
+        lappend rows [list [dict get $run name] "``signoff/[dict get $run name].toml``" \
+            "``[dict get $run folder]/report.json``" [dict get $run time] \
+            "SIGNOFF [dict get $run report verdict]" $version]
+    }
+    append text [datasheet::list_table {Run Configuration Report {Report written} Verdict signoff} $rows]
+    foreach run $runs {
+        set read {}
+        foreach {path from} [dict get $run read] {
+            lappend read "``$path`` ($from)"
+        }
+        append text "The rows of run [dict get $run name] are read from [join $read { and }]. "
+        set changed [dict get $run changed]
+        if {[llength $changed]} {
+            append text "These inputs changed after the run started, so their copies in the work tree may "
+            append text "differ from what the run used: [join [lmap path $changed {string cat ``$path``}] {, }].\n\n"
+        } else {
+            append text "No input of the run has changed since it started.\n\n"
+        }
+    }
     return $text
 }
 
@@ -447,16 +638,13 @@ proc datasheet::pins_section {root} {
     set text [datasheet::heading Pins]
     append text "The pins are the ports of dt_ana, the channel (``spice/dt_ana.spice``). "
     append text "Every digital input is driven by a kit standard cell in the testbenches.\n\n"
-    set netlist [string map {"\n+" " "} [dt::read_text $root/spice/dt_ana.spice netlist]]
-    if {![regexp -line {^\.subckt\s+dt_ana\s+(.*)$} $netlist -> names]} {
-        error "spice/dt_ana.spice defines no subcircuit dt_ana"
-    }
     set rows {}
-    foreach port $names {
+    foreach port [datasheet::subckt_ports [file join $root spice dt_ana.spice] dt_ana] {
         if {![dict exists $ports $port]} {
             error "port $port of dt_ana has no entry in the datasheet's pin table"
         }
-        lappend rows [concat $port [dict get $ports $port]]
+        lassign [dict get $ports $port] direction level use
+        lappend rows [list $port $direction $level $use]
     }
     append text [datasheet::list_table {Pin Direction Level Description} $rows {12 10 20 58}]
     return $text
@@ -469,29 +657,65 @@ proc datasheet::conditions_section {run} {
     append text "The sensor drivers of the testbenches have their own supply (vdrv), so the step is the same at every corner.\n\n"
     set rows {}
     foreach corner [dict get $run corners] {
-        set decks [lsort [glob -nocomplain -directory [dict get $run folder]/spec */$corner/run.sp]]
-        if {![llength $decks]} {
-            error "no run deck at corner $corner in [dict get $run folder]"
-        }
-        set deck [datasheet::deck_conditions [lindex $decks 0]]
-        dict with deck {
-            lappend rows [list $corner $process "$vdd V" "$temp C" "$res, $cap" [expr {$vdrv eq "" ? "" : "$vdrv V"}]]
-        }
+        set condition [dict get $run conditions $corner]
+        lappend rows [list $corner [dict get $condition process] "[dict get $condition vdd] V" \
+            "[dict get $condition temp] C" "[dict get $condition res], [dict get $condition cap]" \
+            [expr {[dict get $condition vdrv] eq "" ? "" : "[dict get $condition vdrv] V"}]]
     }
     append text [datasheet::list_table {Corner Transistors Supply Temperature {Resistors, capacitors} vdrv} $rows]
     return $text
 }
 
 proc datasheet::results_section {runs} {
+    set corners [dict get [lindex $runs 0] corners]
     set text [datasheet::heading Results]
-    append text "The quantity, limit and status of each row are as signoff's table gives them. "
     append text "Each row is held at every corner it names, and a blank cell is a corner at which it is not held. "
     append text "Mismatch rows give their statistic over the seeds at tt. "
     append text "The source says what was simulated: every block of a transistor bench is its extracted layout (capacitance only), "
     append text "and so are the benches' kit cells, with estimated wire loads on the nets between the blocks until the macro is drawn, "
-    append text "and the model is the real-number model with its parameters from block runs at the same corner.\n\n"
-    set corners [datasheet::unique [concat {*}[lmap run $runs {dict get $run corners}]]]
-    append text [datasheet::rows_table [concat {*}[lmap run $runs {dict get $run rows}]] $corners]
+    append text "and the model is the real-number model with its parameters from block runs at the same corner. "
+    append text "A pending row is not met or not built yet and stands in ``signoff/pending`` with the reason given.\n\n"
+    set header [concat Row Limit $corners Status Source Run]
+    set rows {}
+    foreach run $runs {
+        dict for {row entry} [dict get $run table] {
+            set cells [list "``$row``" [datasheet::limit_text [dict get $entry definition]]]
+            foreach corner $corners {
+                lappend cells [datasheet::row_cell $entry $corner]
+            }
+            lappend cells [datasheet::row_status $entry] [dict get $entry source] [dict get $run name]
+            lappend rows $cells
+        }
+    }
+    append text [datasheet::list_table $header $rows]
+    return $text
+}
+
+proc datasheet::intro_section {} {
+    set text "dawn-trim is a capacitive-sensor read channel for a wearable health-patch SoC, a hard macro on "
+    append text "SKY130 at 1.8 V. The sensor is excited with a 128-chip code at 5 MHz and its step of 10 to 40 mV "
+    append text "(differential) is read by correlation. A multi-tanh VGA, whose gain runs over 16 codes from at "
+    append text "most 0.4 to at least 1.9, amplifies the step, a passive double-balanced quad multiplies it by the "
+    append text "same code, and a resettable "
+    append text "active-RC integrator sums one symbol. Only the matching code survives the integration, so offsets "
+    append text "ahead of the mixer and the codes of other channels cancel. Two StrongARM comparators read the "
+    append text "integrator output. The trim search sets the VGA code once at production test, so that a symbol "
+    append text "ends near 0.4 V whatever the spread of the sensor and its cable.\n\n"
+    append text "The VGA is a triplet of differential pairs sized n:1, 1:1 and 1:n with tails m:2:m into resistor "
+    append text "loads. A 4-bit binary-weighted current sink on an always-on base sets the tails, and a beta-multiplier "
+    append text "with a start-up circuit biases it, so that the gain tracks resistor ratios. The integrator is built "
+    append text "on cap_mim_m3_1 with resistive-sense common-mode feedback.\n\n"
+    set rows {
+        {dt_core "bias, current sink and VGA" "drawn in Magic, extracted (capacitance only)"}
+        {dt_mixer "transmission-gate quad" "drawn in Magic, extracted (capacitance only)"}
+        {dt_integ "active-RC integrator with CMFB" "drawn in Magic, extracted (capacitance only)"}
+        {dt_sa "StrongARM comparator with SR latch (two)" "drawn in Magic, extracted (capacitance only)"}
+        {dt_trim "trim search, SystemVerilog" "RTL"}
+    }
+    append text [datasheet::list_table {Block Function View} $rows {15 45 40}]
+    foreach cell {dt_core dt_integ dt_mixer dt_sa} {
+        append text [datasheet::figure ${cell}_layout.png "$cell as drawn by ``layout/$cell.tcl``, pictured by ``make layout-png``." 50%]
+    }
     return $text
 }
 
@@ -536,22 +760,11 @@ proc datasheet::trim_section {} {
     return $text
 }
 
-# The noise bench's figures by corner, or "" when the run had no noise bench.
-proc datasheet::noise {run} {
-    variable noiseFigures
-    set folder [file join [dict get $run folder] spec noise]
-    if {![file isdirectory $folder]} {
-        return ""
-    }
-    return [concat {*}[lmap corner [dict get $run corners] {
-        list $corner [datasheet::log_figures $folder/$corner/run.log $noiseFigures]
-    }]]
-}
-
 proc datasheet::noise_section {run noise} {
     set text [datasheet::heading Noise]
     if {$noise eq ""} {
-        return "${text}The noise bench was not part of run [dict get $run name], so this datasheet gives no noise figure.\n\n"
+        append text "The noise bench was not part of run [dict get $run name], so this datasheet gives no noise figure.\n\n"
+        return $text
     }
     append text "ngspice has no periodic noise analysis and its devices are silent in transient, so the output "
     append text "noise is an estimate from .noise, taken by the noise bench at code 15 (the highest gain) with the "
@@ -563,190 +776,99 @@ proc datasheet::noise_section {run noise} {
     append text "upper bound in the last column. Slower components than 1 Hz are not counted, and neither are the "
     append text "comparators' own noise nor the sampled noise of the resets. A lone high-resistance poly resistor "
     append text "of the kit is checked to give 4kTR in the same run, and the bench fails when it does not.\n\n"
-    set rows [lmap {corner figures} $noise {concat $corner [lmap value [dict values $figures] {datasheet::number $value}]}]
-    append text [datasheet::list_table {Corner {Estimate (uV rms)} {VGA share, chopped (uV rms)} {Mixer on (uV rms)}
-        {VGA out at 2.5 MHz (nV/rtHz)} {Input-referred (nV/rtHz)} {Poly R noise / 4kTR} {Static-mixer bound (uV rms)}} $rows]
+    set rows {}
+    foreach corner [dict get $run corners] {
+        set figures [dict get $noise $corner]
+        set cells [list $corner]
+        foreach name {out_noise_rms_uv out_noise_vga_uv out_noise_after_uv vga_noise_nv_rthz vga_in_noise_nv_rthz resistor_noise_ratio out_noise_static_uv} {
+            lappend cells [datasheet::number [dict get $figures $name]]
+        }
+        lappend rows $cells
+    }
+    append text [datasheet::list_table {Corner {Estimate (uV rms)} {VGA share, chopped (uV rms)} {Mixer on (uV rms)} {VGA out at 2.5 MHz (nV/rtHz)} {Input-referred (nV/rtHz)} {Poly R noise / 4kTR} {Static-mixer bound (uV rms)}} $rows]
     append text "Source: [datasheet::source noise], run [dict get $run name], bench logs ``spec/noise/CORNER/run.log``.\n\n"
     return $text
 }
 
-# MULTI-CHANNEL MODE
-# The model notes give the capacity study's result as "smallest step ratio" and the number, with at
-# most "of", "is" or "=" between them, so that a phrase such as "ratio to lane 0" is not read as one.
-proc datasheet::step_ratio {path} {
-    set text [regsub -all {\s+} [dt::read_text $path "model notes"] " "]
-    if {![regexp -nocase {smallest step ratio (?:(?:of|is|=) )?(\d+(?:\.\d+)?)\M} $text -> ratio]} {
-        error "$path records no smallest step ratio"
+proc datasheet::limits_section {pending} {
+    set text [datasheet::heading "Known limits"]
+    append text "The open items of ``signoff/pending`` at the time of writing, each with its reason:\n\n"
+    set rows {}
+    foreach {key reason} $pending {
+        lappend rows [list "``$key``" $reason]
     }
-    return $ratio
-}
-
-proc datasheet::multi_section {run docFolder modelNotes} {
-    variable multiRows
-    variable lanes
-    set name [dict get $run name]
-    set missing {}
-    dict for {row corners} $multiRows {
-        foreach corner $corners {
-            if {![dict exists $run byName $row cells $corner]} { lappend missing "$row at $corner" }
-        }
+    if {![llength $rows]} {
+        append text "``signoff/pending`` lists no open item.\n\n"
+        return $text
     }
-    if {[llength $missing]} {
-        error "run $name in [dict get $run folder] holds no value of [join $missing {, }]"
-    }
-    set capacity [file join $docFolder capacity.png]
-    if {![file exists $capacity]} {
-        error "no capacity plot $capacity"
-    }
-    set ratio [datasheet::step_ratio $modelNotes]
-    set power [datasheet::value $run multi_power tt]
-
-    set text [datasheet::heading "Multi-channel mode"]
-    append text "Several sensors can share one sense line, each excited by its own code. dt_ana4 reads $lanes of them "
-    append text "at once with one dt_core (one VGA on the line) and $lanes lanes, each of dt_mixer, dt_integ and two dt_sa. "
-    append text "Lane 0 is the channel above, and lanes 0 to 3 use the main code shifted cyclically by 0, 32, 64 and "
-    append text "96 chips. The trim runs once, on lane 0, with every sensor sending the same sign.\n\n"
-    append text "Two rules hold the mode:\n\n"
-    append text "- The sum of the steps on one line must be at most 100 mV, so four sensors of at most 25 mV (design review, DR21).\n"
-    append text "- The references must come from a source of at most 500 Ohm, because every dt_sa draws its "
-    append text "subtraction current from them (design review, DR23).\n\n"
-    append text "The power per channel is [datasheet::number [expr {$power / $lanes}]] mW at tt, row ``multi_power`` "
-    append text "([datasheet::number $power] mW) over $lanes lanes in run $name. In the capacity study on the model every "
-    append text "lane decided right down to a smallest step ratio of $ratio to lane 0, as the model notes record.\n\n"
-    append text [datasheet::rows_table [lmap row [dict keys $multiRows] {dict get $run byName $row}] {tt ss_cold}]
-    append text [datasheet::figure $capacity "Capacity of one sense line on the model against the number of sensors, from the model notes, not part of run $name."]
+    append text [datasheet::list_table {Item Reason} $rows {35 65}]
     return $text
 }
 
-# KNOWN LIMITS
-# The commit and wall time of the last run in the first table of the corners notes' section CI time.
-proc datasheet::ci_time {path} {
-    set text [dt::read_text $path "corners notes"]
-    set start [string first "\nCI time\n---" $text]
-    set table [string range $text [string first ".. list-table::" $text $start] end]
-    if {$start < 0 || ![regexp -indices {\n\n\S} $table end]} {
-        error "$path has no table in its section CI time"
+# PLOTS
+# A plot is shown when make plots drew it after the run's report was written. When the run holds no
+# data for it, the datasheet says so; when the data is there but the plot is missing or older, the
+# plots must be drawn first.
+proc datasheet::plot {run docFolder file bench data title caption} {
+    set path [file join $docFolder $file]
+    set report [file join [dict get $run folder] report.json]
+    if {[file exists $path] && [file mtime $path] >= [file mtime $report]} {
+        return [datasheet::figure $path "$caption Drawn by ``make plots`` from run [dict get $run name] ([dict get $run time]), source: [datasheet::source $bench]."]
     }
-    set rows [regexp -all -inline {\n   \* - ([^\n]*(?:\n {7}[^\n]*)*)\n     - ([^\n]+)} [string range $table 0 [lindex $end 0]]]
-    if {[llength $rows] < 6 || ![regexp {commit (\w+)} [lindex $rows end-1] -> commit]} {
-        error "$path: the table of its section CI time holds no run of a commit"
+    set files [glob -nocomplain -directory [file join [dict get $run folder] spec $bench] */$data]
+    if {[llength $files]} {
+        error "$path is missing or older than [file join [dict get $run folder] report.json]: run make plots first"
     }
-    return [list $commit [lindex $rows end]]
-}
-
-proc datasheet::limits_section {main mode noise pending root} {
-    set name [dict get $main name]
-    set text [datasheet::heading "Known limits"]
-    append text "A design that uses the channel must allow for these limits:\n\n"
-
-    set wires [regexp -all -inline -line {^cw\S*\s+(\S+)\s+VSS\s+(\S+)\s*$} [dt::read_text $root/spice/dt_ana.spice netlist]]
-    if {![llength $wires]} {
-        error "spice/dt_ana.spice holds no wire estimate (cw* NET VSS VALUE)"
-    }
-    append text "- The macro dt_ana is not drawn. The nets between its extracted blocks carry the wire estimates of "
-    append text "``spice/dt_ana.spice`` ([join [lmap {line net value} $wires {string cat "$value on $net"}] {, }]) "
-    append text "in every transistor row of run $name.\n"
-
-    if {$noise eq ""} {
-        append text "- Run $name has no noise bench, so no noise figure is given.\n"
-    } else {
-        set estimates [concat {*}[lmap {corner figures} $noise {list $corner [dict get $figures out_noise_rms_uv]}]]
-        lassign [lsort -real -decreasing -stride 2 -index 1 $estimates] corner estimate
-        append text "- The output noise is an estimate from .noise at code 15 without the comparators' noise, at most "
-        append text "[datasheet::number $estimate] uV rms over one symbol ($corner, noise bench of run $name).\n"
-    }
-
-    append text "- The extracted channel has a systematic offset whose origin is not known, "
-    append text "[datasheet::number [expr {1000 * [datasheet::value $main no_signal tt]}]] mV with no signal at tt "
-    append text "(row ``no_signal``, run $name).\n"
-    lassign [datasheet::value $main trim_low] trimLow trimWhere
-    append text "- The trim over steps of 10 to 40 mV is held on the model only, least output [datasheet::number $trimLow] V "
-    append text "at $trimWhere (row ``trim_low``, run $name). On transistors it runs at 25 mV.\n"
-    lassign [datasheet::value $main integrator_offset] offset where
-    if {![regexp {^(\w+), sigma of (\d+) samples$} $where -> corner count]} {
-        error "row integrator_offset of run $name is not a sigma over seeds at one corner, but '$where'"
-    }
-    append text "- Mismatch is drawn at $corner only, over $count seeds, where the integrator offset is "
-    append text "[datasheet::number $offset] mV sigma (row ``integrator_offset``, run $name).\n"
-
-    if {$mode eq ""} {
-        append text "- The multi-channel mode needs the sum of the steps on one line to be at most 100 mV and its references "
-        append text "to come from at most 500 Ohm. No run of this datasheet holds its rows, so the datasheet covers one "
-        append text "channel on its own sense line.\n"
-    } else {
-        set modeName [dict get $mode name]
-        lassign [datasheet::value $mode multi_symbols] symbols symbolsWhere
-        append text "- In the multi-channel mode the sum of the steps on one line must be at most 100 mV. With four sensors "
-        append text "the least symbol is [datasheet::number $symbols] V at $symbolsWhere (row ``multi_symbols``, run $modeName).\n"
-        append text "- In the multi-channel mode the references must come from at most 500 Ohm, through which a threshold "
-        append text "moves by [datasheet::number [datasheet::value $mode multi_reference_loading tt]] mV "
-        append text "(row ``multi_reference_loading``, run $modeName).\n"
-    }
-
-    lassign [datasheet::ci_time $root/doc/corners.rst] commit wall
-    append text "- A whole CI run takes longer than the aim of 30 minutes. The last that the corners notes record "
-    append text "(section CI time), on commit $commit, took $wall.\n"
-    foreach {key reason} $pending {
-        append text "- ``$key`` stands in ``signoff/pending``: $reason\n"
-    }
-    if {![llength $pending]} {
-        append text "- ``signoff/pending`` lists no open item.\n"
-    }
-    return "$text\n"
+    return "The plot of $title is not drawn, because run [dict get $run name] holds no $data of the $bench bench.\n\n"
 }
 
 # MAIN
-# The first run is the channel's, and the last the multi-channel mode's unless that is left out.
-proc datasheet::main {folders outPath {withMode 1}} {
+proc datasheet::main {mainFolder coreFolder outPath} {
     variable root
-    set runs [lmap folder $folders {datasheet::read_run $folder $root}]
-    set main [lindex $runs 0]
-    set mode [expr {$withMode ? [lindex $runs end] : ""}]
+    set pending [datasheet::read_pending [file join $root signoff pending]]
+    set main [datasheet::read_run $mainFolder $pending $root]
+    set core [datasheet::read_run $coreFolder $pending $root]
+    if {[dict get $main corners] ne [dict get $core corners]} {
+        error "the runs have different corners: [dict get $main corners] and [dict get $core corners]"
+    }
     set noise [datasheet::noise $main]
     set docFolder [file dirname $outPath]
-    set figures {}
-    foreach {file bench data title caption} {
-        vga_gain.png vga_dc vga_dc.dat "the VGA gain" "VGA gain against code at the four corners, small-signal at zero input."
-        vga_transfer.png vga_dc vga_dc.dat "the VGA transfer" "VGA transfer at tt, differential output against differential input at codes 0, 8 and 15."
-        channel_trim.png channel channel_out.dat "the channel through the trim" "Integrator output and code at tt through power-up, the five trim frames at 25 mV, a positive and a negative symbol, the partner code and no signal."
-        trim_sweep.png trim trim_sweep.dat "the model's trim" "The model's output after the trim against the step at each corner."
-    } {
-        lappend figures [datasheet::plot $main $docFolder $file $bench $data $title $caption]
-    }
 
-    set text ".. Generated by make datasheet (scripts/datasheet.tcl) from the whole signoff runs [datasheet::words $folders].\n"
+    set text ".. Generated by make datasheet (scripts/datasheet.tcl) from the whole signoff runs\n"
+    append text ".. $mainFolder (report of [dict get $main time]) and $coreFolder (report of [dict get $core time]).\n"
     append text ".. Edit the generator, not this file.\n\n"
     append text [datasheet::heading "dawn-trim datasheet" =]
     append text [datasheet::intro_section]
-    append text [datasheet::runs_section $runs]
+    append text [datasheet::runs_section [list $main $core] $root]
     append text [datasheet::pins_section $root]
     append text [datasheet::conditions_section $main]
-    append text [datasheet::results_section [lrange $runs 0 end-$withMode]]
-    append text [lindex $figures 0] [lindex $figures 1]
+    append text [datasheet::results_section [list $main $core]]
+    append text [datasheet::plot $main $docFolder vga_gain.png vga_dc vga_dc.dat "the VGA gain" \
+        "VGA gain against code at the four corners, small-signal at zero input."]
+    append text [datasheet::plot $main $docFolder vga_transfer.png vga_dc vga_dc.dat "the VGA transfer" \
+        "VGA transfer at tt, differential output against differential input at codes 0, 8 and 15."]
     append text [datasheet::frame_section]
     append text [datasheet::trim_section]
-    append text [lindex $figures 2] [lindex $figures 3]
+    append text [datasheet::plot $main $docFolder channel_trim.png channel channel_out.dat "the channel through the trim" \
+        "Integrator output and code at tt through power-up, the five trim frames at 25 mV, a positive and a negative symbol, the partner code and no signal."]
+    append text [datasheet::plot $main $docFolder trim_sweep.png trim trim_sweep.dat "the model's trim" \
+        "The model's output after the trim against the step at each corner."]
     append text [datasheet::noise_section $main $noise]
-    if {$withMode} {
-        append text [datasheet::multi_section $mode $docFolder $root/doc/model.rst]
-    }
-    append text [datasheet::limits_section $main $mode $noise [datasheet::read_pending $root/signoff/pending] $root]
+    append text [datasheet::limits_section $pending]
 
     set handle [open $outPath w]
-    puts -nonewline $handle [string trimright $text \n]\n
+    puts -nonewline $handle $text
     close $handle
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    set withMode [expr {[lindex $argv 0] ne "--without-multi"}]
-    set arguments [lrange $argv [expr {!$withMode}] end]
-    if {[llength $arguments] < 3 - !$withMode} {
-        puts stderr "usage: tclsh scripts/datasheet.tcl ?--without-multi? CHANNEL_RUN ?RUN ...? MULTI_RUN OUT.rst"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/datasheet.tcl MAIN_RUN_FOLDER CORE_RUN_FOLDER OUT.rst"
         exit 2
     }
-    if {[catch {datasheet::main [lrange $arguments 0 end-1] [lindex $arguments end] $withMode} message]} {
+    if {[catch {datasheet::main {*}$argv} message]} {
         puts stderr "datasheet: $message"
         exit 1
     }
-    puts "wrote [lindex $arguments end]"
+    puts "wrote [lindex $argv 2]"
 }

@@ -9,4 +9,3 @@ file mkdir $folder
 dt::write_channel_stimulus [file join $folder channel.spice] [dt::channel_plan] 10000
 dt::write_channel_stimulus [file join $folder power.spice] [list [dt::frame main 1 main 0.2 -0.2]] 2000
 dt::write_channel_stimulus [file join $folder nosig.spice] [dt::nosig_plan] 1000
-dt::write_multi_stimulus [file join $folder multi_frame.spice] {0 32 64 96} [list [dt::multi_frame {1 1 1 1} 0.2 -0.2]] 2000

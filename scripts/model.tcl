@@ -70,47 +70,14 @@ proc dt::integrator_rates {input n v1 v2 v4} {
 
 # eta of every code, linear in the code between the codes measured.
 proc dt::eta_per_code {measured} {
+    set codes [lsort -integer [dict keys $measured]]
+    if {[llength $codes] < 2 || [lindex $codes 0] != 0 || [lindex $codes end] != 15} {
+        error "eta needs codes 0 and 15 at least, got '$codes'"
+    }
     dict for {code value} $measured {
         if {![dt::is_number $value] || $value <= 0.5 || $value > 1.05} {
             error "eta '$value' at code $code is not a settling factor"
         }
-    }
-    return [dt::linear_in_code eta $measured]
-}
-
-# Settling memory of every code, linear in the code between the codes measured.
-proc dt::memory_per_code {measured} {
-    dict for {code value} $measured {
-        if {![dt::is_number $value] || $value < 0 || $value >= 0.5} {
-            error "settling memory '$value' at code $code is not a share of a chip"
-        }
-    }
-    return [dt::linear_in_code "settling memory" $measured]
-}
-
-# The share of the chip before that the VGA still passes, from its output just before a step, its
-# average over the chip that the step starts, and its settled level at the end of the next chip.
-proc dt::settling_memory {before average after} {
-    foreach value [list $before $average $after] {
-        if {![dt::is_number $value]} {
-            error "VGA reading '$value' is not a number"
-        }
-    }
-    set swing [expr {double($after) - $before}]
-    if {abs($swing) < 1e-3} {
-        error "VGA output moved [format %.3g $swing] V over the step, too little to read its settling"
-    }
-    set memory [expr {($after - $average) / $swing}]
-    if {$memory < 0 || $memory >= 0.5} {
-        error "VGA readings $before, $average and $after V give a settling memory of [format %.4f $memory]"
-    }
-    return $memory
-}
-
-proc dt::linear_in_code {name measured} {
-    set codes [lsort -integer [dict keys $measured]]
-    if {[llength $codes] < 2 || [lindex $codes 0] != 0 || [lindex $codes end] != 15} {
-        error "$name needs codes 0 and 15 at least, got '$codes'"
     }
     set values {}
     for {set code 0} {$code < 16} {incr code} {
@@ -136,25 +103,10 @@ proc dt::write_model_params {path comments parameters} {
             }
         }
     }
-    # The settling memory is left out of files for one sensor, where it adds nothing over a symbol.
-    if {[dict exists $parameters memory]} {
-        set memory [dict get $parameters memory]
-        if {[llength $memory] != 16} {
-            error "model parameter memory holds [llength $memory] values, not one a code"
-        }
-        foreach value $memory {
-            if {![dt::is_number $value] || $value < 0 || $value >= 0.5} {
-                error "model parameter memory holds '$value'"
-            }
-        }
-    }
     set handle [open $path w]
     foreach line $comments { puts $handle "# $line" }
     foreach name $scalars { puts $handle [format "%-14s %.6e" $name [dict get $parameters $name]] }
     puts $handle "eta [join [lmap value [dict get $parameters eta] {format %.5f $value}]]"
-    if {[dict exists $parameters memory]} {
-        puts $handle "memory [join [lmap value [dict get $parameters memory] {format %.5f $value}]]"
-    }
     foreach name {thresholds offset_a offset_b} {
         puts $handle "$name [join [lmap value [dict get $parameters $name] {format %.6f $value}]]"
     }
@@ -246,7 +198,7 @@ proc dt::read_model_params {path} {
                 }
                 dict set parameters $key [lindex $values 0]
             }
-            eta - memory - thresholds - offset_a - offset_b {
+            eta - thresholds - offset_a - offset_b {
                 dict set parameters $key $values
             }
             grid {
@@ -288,141 +240,4 @@ proc dt::parse_step {text} {
         error "step '$text' lies outside 10 to 40 mV"
     }
     return $microvolts
-}
-
-# LINE OF SEVERAL SENSORS
-# Commands for the frame bench's +line mode: the sensors with their shifts and steps in microvolts,
-# then each of runs as one command line ("trim LABEL", "fixed CODE", "frame LABEL SIGN ...").
-proc dt::line_commands {sourceOhms shifts stepsUv runs} {
-    if {[llength $shifts] != [llength $stepsUv] || ![llength $shifts]} {
-        error "[llength $shifts] shifts for [llength $stepsUv] steps"
-    }
-    if {![dt::is_number $sourceOhms] || $sourceOhms < 0} {
-        error "reference source '$sourceOhms' is not a resistance"
-    }
-    foreach step $stepsUv {
-        if {![string is integer -strict $step] || $step < 1 || $step > 100000} {
-            error "sensor step '$step' uV is not a whole number from 1 to 100000"
-        }
-    }
-    set lines [list "lanes [llength $shifts] $sourceOhms"]
-    set index 0
-    foreach shift $shifts step $stepsUv {
-        lappend lines "sensor $index $shift $step"
-        incr index
-    }
-    foreach run $runs {
-        set words [regexp -all -inline {\S+} $run]
-        switch -- [lindex $words 0] {
-            trim { set expected 2 }
-            fixed { set expected 2 }
-            frame { set expected [expr {2 + [llength $shifts]}] }
-            default { error "unknown line command '[lindex $words 0]'" }
-        }
-        if {[llength $words] != $expected} {
-            error "line command '$run' takes [expr {$expected - 1}] words"
-        }
-        lappend lines [join $words]
-    }
-    return "[join $lines \n]\n"
-}
-
-# Rows that the +line mode writes, as dicts: kind, label, code, symbols and ok (trim rows), signs (frame
-# rows), and one output and two decisions a lane.
-proc dt::read_line_rows {path lanes} {
-    set rows {}
-    set lineNumber 0
-    foreach line [split [dt::read_text $path "line results"] \n] {
-        incr lineNumber
-        if {[string trim $line] eq "" || [string match "#*" $line]} continue
-        set where "$path:$lineNumber"
-        if {![regexp {^(trim|frame) (\S+) code (\S+)(?: symbols (\S+) ok (\S+))?(?: signs ([^a-z]+))? out ([^a-z]+) cmp_a ([^a-z]+) cmp_b (.+)$} \
-                $line -> kind label code symbols ok signs outputs decisionsA decisionsB]} {
-            error "$where: unreadable row '$line'"
-        }
-        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
-            error "$where: code '$code'"
-        }
-        set row [dict create kind $kind label $label code $code]
-        if {$kind eq "trim"} {
-            if {![string is integer -strict $symbols] || $ok ni {0 1}} {
-                error "$where: trim row without its symbols and trim_ok"
-            }
-            dict set row symbols $symbols
-            dict set row ok $ok
-        } else {
-            set signs [regexp -all -inline {\S+} $signs]
-            if {[llength $signs] != $lanes} {
-                error "$where: [llength $signs] signs for $lanes lanes"
-            }
-            dict set row signs $signs
-        }
-        foreach name {out cmp_a cmp_b} values [list $outputs $decisionsA $decisionsB] {
-            set values [regexp -all -inline {\S+} $values]
-            if {[llength $values] != $lanes} {
-                error "$where: [llength $values] values of $name for $lanes lanes"
-            }
-            foreach value $values {
-                if {$name eq "out" ? ![dt::is_number $value] : $value ni {0 1}} {
-                    error "$where: $name holds '$value'"
-                }
-            }
-            dict set row $name $values
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} {
-        error "$path holds no rows"
-    }
-    return $rows
-}
-
-# FOUR LANES ON THE VGA
-# The gain of a table as the vga_dc4 deck reads it: the slope between -5 and +5 mV.
-proc dt::table_gain {grid table} {
-    if {[llength $grid] != [llength $table] || [llength $grid] < 2} {
-        error "VGA table of [llength $table] points for a grid of [llength $grid]"
-    }
-    if {[lindex $grid 0] > -0.005 || [lindex $grid end] < 0.005} {
-        error "VGA grid from [lindex $grid 0] to [lindex $grid end] V does not hold +-5 mV"
-    }
-    set block {}
-    foreach x $grid y $table {
-        if {![dt::is_number $y]} {
-            error "VGA table holds '$y'"
-        }
-        lappend block [list $x $y]
-    }
-    return [expr {([dt::value_at $block 0.005] - [dt::value_at $block -0.005]) / 0.01}]
-}
-
-# Every table scaled by its code's factor.
-proc dt::scale_tables {tables factors} {
-    if {[llength $factors] != 16} {
-        error "[llength $factors] load factors, not one a code"
-    }
-    set scaled [dict create]
-    dict for {code table} $tables {
-        set factor [lindex $factors $code]
-        dict set scaled $code [lmap value $table {expr {$value * $factor}}]
-    }
-    return $scaled
-}
-
-# Load factors of every code from the gains with four lanes and with one at codes 0 and 15.
-proc dt::lane_load_factors {fourLanes oneLane} {
-    set measured [dict create]
-    foreach code {0 15} {
-        foreach value [list [dict get $fourLanes $code] [dict get $oneLane $code]] {
-            if {![dt::is_number $value] || $value <= 0} {
-                error "VGA gain '$value' at code $code"
-            }
-        }
-        set factor [expr {double([dict get $fourLanes $code]) / [dict get $oneLane $code]}]
-        if {$factor < 0.5 || $factor > 1.02} {
-            error "four lanes give [format %.4f $factor] of one lane's gain at code $code"
-        }
-        dict set measured $code $factor
-    }
-    return [dt::linear_in_code "four-lane load" $measured]
 }

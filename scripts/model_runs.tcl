@@ -99,9 +99,6 @@ proc model::integrator {} {
 # chip 5, after the integrator's start-up, which the ramp counts, with the mixer passing and the sensor
 # still before it. It ends low, so the charge that the mixer's output node returns to the integrator when
 # the mixer opens carries no signal, as after chip 127.
-# The same runs give the settling memory: the first chip of the pattern has the sensor's edge and no
-# mixer edge, so the VGA output's shortfall over that chip, against its settled level at the end of the
-# next, is the share of the chip before that the VGA still passes.
 proc model::eta {tables gain} {
     variable etaCodes
     set vdd [model::environment SIGNOFF_VDD]
@@ -115,7 +112,7 @@ proc model::eta {tables gain} {
     set text [blocks::replace $text {^vcode code_s 0 \{vdd\}$} \
         "vcode3 code3_s 0 0\nvcode2 code2_s 0 0\nvcode1 code1_s 0 0\nvcode0 code0_s 0 0"]
     set text [blocks::replace $text {^xdc(\d) code_s } {xdc\1 code\1_s }]
-    set text [blocks::replace $text {^\.save .*$} ".save v(outp) v(outn) v(inp) v(inn) v(vgap) v(vgan)"]
+    set text [blocks::replace $text {^\.save .*$} ".save v(outp) v(outn) v(inp) v(inn)"]
     set control ".control\nset num_threads=1\n"
     foreach code $etaCodes {
         foreach bit {0 1 2 3} {
@@ -134,24 +131,12 @@ meas tran in_before_@S@_@C@ find vin at=1.995u
 meas tran in_after_@S@_@C@ find vin at=2.19u
 print out_@S@_@C@ in_before_@S@_@C@ in_after_@S@_@C@
 }]
-            if {$state eq "on"} {
-                append control [string map [list @C@ $code] {let vvga = v(vgap) - v(vgan)
-let vga_before_@C@ = 10
-let vga_chip_@C@ = 10
-let vga_after_@C@ = 10
-meas tran vga_before_@C@ find vvga at=1.995u
-meas tran vga_chip_@C@ avg vvga from=2.0u to=2.2u
-meas tran vga_after_@C@ find vvga at=2.395u
-print vga_before_@C@ vga_chip_@C@ vga_after_@C@
-}]
-            }
         }
     }
     append control ".endc"
     set output [blocks::run_deck eta [blocks::with_control $text $control]]
     set grid [dict get $tables grid]
     set measured {}
-    set memories {}
     set steps {}
     foreach code $etaCodes {
         set step [expr {[model::measured $output in_after_on_$code] - [model::measured $output in_before_on_$code]}]
@@ -164,20 +149,11 @@ print vga_before_@C@ vga_chip_@C@ vga_after_@C@
         }
         dict set measured $code [expr {$held / $ideal}]
         lappend steps $step
-        if {[catch {dt::settling_memory [model::measured $output vga_before_$code] \
-                [model::measured $output vga_chip_$code] [model::measured $output vga_after_$code]} memory]} {
-            blocks::fail "eta run at code $code: $memory"
-        }
-        dict set memories $code $memory
     }
     if {[catch {dt::eta_per_code $measured} values]} {
         blocks::fail $values
     }
-    if {[catch {dt::memory_per_code $memories} memoryValues]} {
-        blocks::fail $memoryValues
-    }
-    return [dict create eta $values eta_measured $measured chip_steps $steps memory $memoryValues \
-        memory_measured $memories]
+    return [dict create eta $values eta_measured $measured chip_steps $steps]
 }
 
 # COMPARATORS
@@ -207,9 +183,8 @@ proc model::parameters {path} {
     set comments [list \
         "dawn-trim channel model parameters, written by scripts/model_runs.tcl" \
         "corner $env(SIGNOFF_CORNER), seed $seed, from the block runs in $blocks::folder" \
-        "vga_table.sp (the vga_dc deck), integrator.sp (ramp, leak, start-up, swing, offset)," \
-        "eta.sp (eta, settling memory), comparators.sp (the sa_offset deck); the residue is not measured" \
-        "with no mismatch drawn (0)"]
+        "vga_table.sp (the vga_dc deck), integrator.sp (ramp, leak, start-up, swing, offset), eta.sp," \
+        "comparators.sp (the sa_offset deck); the residue is not measured with no mismatch drawn (0)"]
     if {[catch {dt::write_model_params $path $comments $parameters} message]} {
         blocks::fail $message
     }
@@ -258,44 +233,4 @@ wrdata vga_code.dat vout
         blocks::fail $tables
     }
     return $tables
-}
-
-# SEVERAL SENSORS ON ONE LINE
-# The model with a sensor and a lane for each shift; returns the rows of dt::read_line_rows.
-proc model::line {image params name sourceOhms shifts stepsUv runs} {
-    set commands [file join $blocks::folder $name.line]
-    set out [file join $blocks::folder $name.dat]
-    if {[catch {dt::line_commands $sourceOhms $shifts $stepsUv $runs} text]} {
-        blocks::fail $text
-    }
-    set handle [open $commands w]
-    puts -nonewline $handle $text
-    close $handle
-    file delete $out
-    model::sweep $image $params $out 25000 25000 1000 [list +line=$commands]
-    if {[catch {dt::read_line_rows $out [llength $shifts]} rows]} {
-        blocks::fail $rows
-    }
-    return $rows
-}
-
-# FOUR LANES ON THE VGA
-# dt_ana4's VGA drives four integrators, which the one-lane tables do not see. The vga_dc4 deck as it
-# stands reads the gain at codes 0 and 15 with four lanes' load; every table is scaled by its ratio to
-# the same reading of the one-lane table, linear in the code between.
-proc model::four_lane_tables {parameters} {
-    set output [blocks::run_deck vga_four [blocks::bench_body vga_dc4.sp]]
-    set fourLanes [dict create]
-    set oneLane [dict create]
-    foreach code {0 15} {
-        dict set fourLanes $code [model::measured $output gain_c$code]
-        if {[catch {dt::table_gain [dict get $parameters grid] [dict get $parameters tables $code]} gain]} {
-            blocks::fail $gain
-        }
-        dict set oneLane $code $gain
-    }
-    if {[catch {dt::lane_load_factors $fourLanes $oneLane} factors]} {
-        blocks::fail $factors
-    }
-    return [dict create tables [dt::scale_tables [dict get $parameters tables] $factors] lane_load $factors]
 }

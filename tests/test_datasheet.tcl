@@ -1,97 +1,155 @@
 source [file join $scripts plots.tcl]
 
-set cases [file join $here cases datasheet]
+# REPORT
+# Worded as signoff words it: stretch rows stand in the notes, a row without its bench fails.
+set reportText {{
+  "version": "1.6c", "name": "demo", "verdict": "OPEN", "not_run": [],
+  "figures": {"spec.gain_low": 0.35, "spec.gain_high": 2.1, "spec.window": 1.19, "spec.offset": 1.5,
+              "spec.nosig": 0.03},
+  "checks": {"spec": {"status": "fail", "items": [
+    {"name": "gain_low", "status": "pass", "text": "0.35 (at most 0.4) at ss_hot; 2 values from 0.3 to 0.35"},
+    {"name": "gain_high", "status": "pass", "text": "2.1 (at least 1.9) at tt; 2 values from 2.1 to 2.2"},
+    {"name": "trim_low", "status": "fail", "text": "there is no [[bench]] named trim yet"},
+    {"name": "offset", "status": "pass", "text": "1.5 mV (at most 3) at tt, sigma of 20 samples"},
+    {"name": "nosig", "status": "pass", "text": "0.03 V (at most 0.1) at tt sample 2; 2 values from 0.01 to 0.03"}],
+    "notes": ["stretch row window, met on the schematic: 1.19 V (at least 1.1, at most 1.2) at ss_hot"]}},
+  "inputs": {}
+}}
+expect datasheet.report_name {dict get [datasheet::read_report [write_file report/report.json $reportText]] name} demo
+expect datasheet.report_stretch_note {dict get [datasheet::report_rows [datasheet::read_report [write_file report/report.json $reportText]]] window status} "met"
+expect_error datasheet.report_missing {datasheet::read_report /nonexistent/report.json} "*no report*"
+set garbledJson "\{\"name\": \"demo\", \"checks\": "
+expect_error datasheet.report_garbled {datasheet::read_report [write_file garbled.json $garbledJson]} "*not JSON*"
+expect_error datasheet.report_no_spec {datasheet::read_report [write_file nospec.json {{"name": "demo", "verdict": "PASS", "checks": {"lock": {"items": []}}}}]} "*no spec section*"
+expect_error datasheet.report_item_no_status {datasheet::read_report [write_file nostatus.json {{"name": "demo", "verdict": "PASS", "checks": {"spec": {"items": [{"name": "a", "text": "1"}]}}}}]} "*no status*"
 
-# SIGNOFF'S TABLES
-set table [datasheet::read_table $cases/run/spec/table.md]
-expect datasheet.table_line {lmap key {about limit worst unit where status} {dict get [lindex $table 0] $key}} {{VGA gain at code 0} {at most 0.4} 0.35 {} ss_hot met}
-expect datasheet.table_escaped_bar {dict get [lindex $table 1] about} "trim: least output | any step"
-expect datasheet.table_not_measured {dict get [lindex $table 1] worst} ""
-expect_error datasheet.table_missing {datasheet::read_table $cases/run/spec/nothing.md} "*no results table*nothing.md*"
-expect_error datasheet.table_garbled {datasheet::read_table $cases/table_garbled.md} "*table_garbled.md:6: unparsed line*"
-expect_error datasheet.table_garbled_value {datasheet::read_table $cases/table_garbled_value.md} "*table_garbled_value.md:3: worst '0.3x' is not a number*"
-expect_error datasheet.table_header {datasheet::read_table $cases/run/spec/values.csv} "*values.csv:1: not signoff's results table header*"
+# VALUES AND THEIR WORST
+set valuesText "row,where,value,unit,netlist\ngain_low,tt,0.3,,layout\ngain_low,ss_hot,0.35,,layout\noffset,\"tt, sigma of 20 samples\",1.5,mV,schematic\n"
+expect datasheet.values_read {dict get [datasheet::read_values [write_file values.csv $valuesText]] gain_low} {{tt 0.3 {} layout} {ss_hot 0.35 {} layout}}
+expect datasheet.values_quoted {dict get [datasheet::read_values [write_file values.csv $valuesText]] offset} {{{tt, sigma of 20 samples} 1.5 mV schematic}}
+expect_error datasheet.values_garbled {datasheet::read_values [write_file garbled.csv "row,where,value,unit,netlist\ngain_low,tt,0.3x,,layout\n"]} "*not a number*"
+expect_error datasheet.values_header {datasheet::read_values [write_file header.csv "row,value\ngain_low,0.3\n"]} "*unexpected header*"
+expect_error datasheet.values_missing {datasheet::read_values /nonexistent/values.csv} "*no values file*"
 
-expect datasheet.values_line {lrange [datasheet::read_values $cases/run/spec/values.csv] 0 1} {gain_low {{tt 0.3 {} layout} {ss_hot 0.35 {} layout}}}
-expect datasheet.values_quoted {lindex [datasheet::read_values $cases/run/spec/values.csv] 5} {{{tt, sigma of 20 samples} 1.5 mV schematic}}
-expect_error datasheet.values_missing {datasheet::read_values /nonexistent/values.csv} "*no values file /nonexistent/values.csv*"
-expect_error datasheet.values_garbled {datasheet::read_values $cases/values_garbled.csv} "*values_garbled.csv:3: value '0.3x' of gain_low is not a number*"
-expect_error datasheet.values_short {datasheet::read_values [write_file short.csv "row,where,value,unit,netlist\ngain_low,tt,0.3\n"]} "*short.csv:2: expected five fields*"
+expect datasheet.worst_least_rising {datasheet::worst {0.3 0.5} "at least 0.2"} 0.3
+expect datasheet.worst_least_falling {datasheet::worst {0.5 0.3} "at least 0.2"} 0.3
+expect datasheet.worst_most_rising {datasheet::worst {0.3 0.5} "at most 0.8"} 0.5
+expect datasheet.worst_most_falling {datasheet::worst {0.5 0.3} "at most 0.8"} 0.5
+expect datasheet.worst_range_high {datasheet::worst {1.12 1.19} "at least 1.1, at most 1.2"} 1.19
+expect datasheet.worst_range_low {datasheet::worst {1.19 1.105} "at least 1.1, at most 1.2"} 1.105
+expect datasheet.worst_negative {datasheet::worst {3.0 -5.8} "at least -8, at most 8"} -5.8
+expect datasheet.margin_missed {datasheet::margin 0.45 "at most 0.4"} -0.05 1e-12
+expect_error datasheet.worst_empty {datasheet::worst {} "at least 1"} "*no values*"
+expect_error datasheet.worst_garbled {datasheet::worst {1 2x} "at least 1"} "*not a number*"
+expect datasheet.cells_corners {datasheet::row_cells {{tt 0.3} {ss_hot 0.35}} "at most 0.4"} {{tt 0.3 ss_hot 0.35} 0.35}
+expect datasheet.cells_sigma {datasheet::row_cells {{{tt, sigma of 20 samples} 1.5}} "at most 3"} {{tt {1.5 (sigma of 20 seeds)}} 1.5}
+expect datasheet.cells_seeds_rising {datasheet::row_cells {{{tt sample 1} 0.01} {{tt sample 2} 0.03}} "at most 0.1"} {{tt {0.03 (worst of 2 seeds)}} 0.03}
+expect datasheet.cells_seeds_falling {datasheet::row_cells {{{tt sample 1} 0.03} {{tt sample 2} 0.01}} "at most 0.1"} {{tt {0.03 (worst of 2 seeds)}} 0.03}
+expect_error datasheet.cells_place {datasheet::row_cells {{{tt/seed 1} 0.01}} "at most 0.1"} "*unexpected place*"
+expect datasheet.limit_numbers {datasheet::limit_numbers "at least 1.10, at most 1.2"} {1.1 1.2}
+expect_error datasheet.worst_limit {datasheet::worst {1 2} "about 1"} "*neither*"
 
-# ONE RUN
-set demo [datasheet::read_run $cases/run $cases]
-expect datasheet.run_names {lmap row [dict get $demo rows] {dict get $row name}} {gain_low {} window offset nosig}
-expect datasheet.run_corners {dict get $demo corners} {tt ss_hot}
-expect datasheet.run_source {dict get $demo byName gain_low source} "vga_dc (dt_core extracted, dt_mixer and dt_integ schematic)"
-expect datasheet.run_source_schematic {dict get $demo byName offset source} "mc (dt_sa schematic)"
-expect datasheet.run_value {datasheet::value $demo gain_low ss_hot} 0.35
-expect datasheet.run_worst {datasheet::value $demo nosig} {0.03 {tt sample 2}}
-expect datasheet.cells_sigma {dict get $demo byName offset cells} {tt {1.5 (sigma of 20 seeds)}}
-expect datasheet.cells_worst_seed {dict get $demo byName nosig cells} {tt {0.03 (worst of 3 seeds)}}
-expect datasheet.rows_not_run {regexp {trim: least output \| any step\n     - at least 0.3 V\n     - not run\n} [datasheet::rows_table [dict get $demo rows] {tt ss_hot}]} 1
-expect datasheet.rows_range {regexp {window``\n     - stretch: vcmi\n     - 1.1 to 1.2 V\n} [datasheet::rows_table [dict get $demo rows] {tt ss_hot}]} 1
-expect_error datasheet.run_value_missing {datasheet::value $demo trim_low} "*holds no value of row trim_low*"
-expect_error datasheet.run_no_folder {datasheet::read_run /nonexistent/dt_ana4 $cases} "*no run folder /nonexistent/dt_ana4*"
-proc copied_run {} {
-    global cases
-    set folder [file dirname [write_file copy/.keep ""]]
-    file delete -force $folder/run
-    file copy $cases/run $folder/run
-    return $folder/run
-}
-expect_error datasheet.run_no_table {
-    set copy [copied_run]
-    file delete $copy/spec/table.md
-    datasheet::read_run $copy $cases
-} "*no results table*table.md*"
-expect_error datasheet.run_values_row_missing {
-    set copy [copied_run]
-    file copy -force $cases/values_row_missing.csv $copy/spec/values.csv
-    datasheet::read_run $copy $cases
-} "*table.md:7: no row of*values.csv is left for 'nosig'*"
-expect_error datasheet.run_no_report {
-    set copy [copied_run]
-    file delete $copy/report.json
-    datasheet::read_run $copy $cases
-} "no report */copy/run/report.json"
-expect_error datasheet.config_no_figure {datasheet::row_benches bad.toml [file dirname [write_file bad.toml "\[\[spec\]\]\nname = \"gain_low\"\nmax = 0.4\n"]]} "*without a name or a BENCH.FIGURE*"
-
-# MULTI-CHANNEL MODE
-set multiRun [datasheet::read_run $cases/multi $cases]
-set docFolder [file dirname [write_file doc/capacity.png ""]]
-expect datasheet.step_ratio {datasheet::step_ratio $cases/model.rst} 0.71
-expect datasheet.step_ratio_after_target {datasheet::step_ratio [write_file model.rst "the smallest step ratio to lane 0 that a lane decides right\n\nEvery lane decided right down to a smallest step\nratio of 0.64 at every corner.\n"]} 0.64
-expect_error datasheet.step_ratio_lane {datasheet::step_ratio [write_file model.rst "the smallest step ratio to lane 0 that a lane decides right\n"]} "*records no smallest step ratio*"
-expect_error datasheet.step_ratio_missing {datasheet::step_ratio $cases/model_no_ratio.rst} "*model_no_ratio.rst records no smallest step ratio*"
-expect datasheet.multi_power_per_channel {regexp {power per channel is 0\.155 mW at tt} [datasheet::multi_section $multiRun $docFolder $cases/model.rst]} 1
-expect datasheet.multi_ratio {regexp {smallest step ratio of 0\.71 to lane 0} [datasheet::multi_section $multiRun $docFolder $cases/model.rst]} 1
-expect datasheet.multi_cold_cell {regexp {multi_symbols``\n[^*]*- 0\.341\n     - 0\.322\n} [datasheet::multi_section $multiRun $docFolder $cases/model.rst]} 1
-expect_error datasheet.multi_absent {datasheet::multi_section $demo $docFolder $cases/model.rst} "*no value of multi_symbols at tt, multi_symbols at ss_cold,*"
-expect_error datasheet.multi_cold_missing {
-    set partial $multiRun
-    dict unset partial byName multi_symbols cells ss_cold
-    datasheet::multi_section $partial $docFolder $cases/model.rst
-} "*holds no value of multi_symbols at ss_cold"
-expect_error datasheet.multi_no_plot {datasheet::multi_section $multiRun /nonexistent $cases/model.rst} "*no capacity plot /nonexistent/capacity.png*"
-expect_error datasheet.multi_no_ratio {datasheet::multi_section $multiRun $docFolder $cases/model_no_ratio.rst} "*records no smallest step ratio*"
-
-# KNOWN LIMITS
-set ciText "CI time\n-------\n\n.. list-table::\n   :header-rows: 1\n\n   * - run\n     - wall\n   * - a clean clone of commit 1111111\n     - 20 min\n   * - a clean clone of commit 9304d9a, 8 cores,\n       nothing else running\n     - 69 min 35 s\n\nAfter the table.\n\n.. list-table::\n\n   * - all but dt_mixer\n     - 334 s\n"
-expect datasheet.ci_time {datasheet::ci_time [write_file corners.rst "Corners\n=======\n\n$ciText"]} {9304d9a {69 min 35 s}}
-expect_error datasheet.ci_time_missing {datasheet::ci_time [write_file corners.rst "Corners\n=======\n"]} "*no table in its section CI time*"
-expect_error datasheet.limits_row_missing {datasheet::limits_section $demo "" "" {} $datasheet::root} "*holds no value of row no_signal*"
-expect datasheet.pending_read {datasheet::read_pending [write_file pending "# open items\n\ndemo:spec:trim_*     the model is not built yet\n"]} {demo:spec:trim_* {the model is not built yet}}
+# PENDING
+set pendingText "# open items\n\ndemo:spec:trim_*     the model is not built yet\nmake_trim   needs the model\n"
+expect datasheet.pending_read {datasheet::read_pending [write_file pending $pendingText]} {demo:spec:trim_* {the model is not built yet} make_trim {needs the model}}
+expect datasheet.pending_reason {datasheet::pending_reason [datasheet::read_pending [write_file pending $pendingText]] demo trim_low} "the model is not built yet"
+expect datasheet.pending_none {datasheet::pending_reason [datasheet::read_pending [write_file pending $pendingText]] demo gain_low} ""
 expect_error datasheet.pending_no_reason {datasheet::read_pending [write_file pending "demo:spec:trim_low\n"]} "*no reason*"
 
-# DECKS, LOGS AND SOURCES
-set deckText "* run at ss, 1.62 V, -20 C, res high, cap high\n.include /pdk/combined/rescap/res_high__cap_high.spice\n.param vdrv=1.8\n"
+# NETLISTS, DECKS AND LOGS
+expect datasheet.ports_continued {datasheet::subckt_ports [write_file ana.spice ".subckt ana VDD VSS inp\n+ outp outn\nx1 a b c\n.ends\n"] ana} {VDD VSS inp outp outn}
+expect_error datasheet.ports_missing {datasheet::subckt_ports [write_file ana.spice ".subckt other a b\n.ends\n"] ana} "*no subcircuit ana*"
+set deckText "* run at ss, 1.62 V, -20 C, res high, cap high\n.include /pdk/combined/corners/ss.spice\n.include /pdk/combined/rescap/res_high__cap_high.spice\n.param vdrv=1.8\n"
 expect datasheet.deck_conditions {datasheet::deck_conditions [write_file run.sp $deckText]} {process ss vdd 1.62 temp -20 res high cap high vdrv 1.8}
-expect_error datasheet.deck_garbled {datasheet::deck_conditions [write_file run.sp [string map {-20 cold} $deckText]]} "*run.sp: no '\\* run at*"
-expect_error datasheet.log_garbled {datasheet::log_figures [write_file run.log "out_noise_rms_uv = nan\n"] {out_noise_rms_uv}} "*run.log: out_noise_rms_uv = 'nan' is not a number*"
+expect datasheet.deck_no_vdrv {dict get [datasheet::deck_conditions [write_file run.sp [string map {vdrv vdd} $deckText]]] vdrv} ""
+expect_error datasheet.deck_garbled {datasheet::deck_conditions [write_file run.sp "* run at ss, 1.62 V, cold C\n.include /pdk/combined/rescap/res_high__cap_high.spice\n.param vdrv=1.8\n"]} "*not a number*"
+expect_error datasheet.deck_no_header {datasheet::deck_conditions [write_file run.sp ".title x\n"]} "*no '* run at*"
+set logText "Doing analysis\nout_noise_rms_uv = 8.5862e+02\nresistor_noise_ratio = 9.9999e-01\n"
+expect datasheet.log_figures {datasheet::log_figures [write_file run.log $logText] {out_noise_rms_uv resistor_noise_ratio}} {out_noise_rms_uv 8.5862e+02 resistor_noise_ratio 9.9999e-01}
+expect_error datasheet.log_missing_figure {datasheet::log_figures [write_file run.log $logText] {out_noise_vga_uv}} "*no value of out_noise_vga_uv*"
+expect_error datasheet.log_garbled {datasheet::log_figures [write_file run.log "out_noise_rms_uv = nan\n"] {out_noise_rms_uv}} "*not a number*"
+
+# SOURCES
+expect datasheet.source_channel {datasheet::source channel} "dt_core, dt_mixer, dt_integ and dt_sa extracted"
+proc source_with_drawn {drawn bench} {
+    set saved $::datasheet::drawn
+    set ::datasheet::drawn $drawn
+    set source [datasheet::source $bench]
+    set ::datasheet::drawn $saved
+    return $source
+}
+expect datasheet.source_mixed {source_with_drawn {dt_core} channel} "dt_core extracted, dt_mixer, dt_integ and dt_sa schematic"
+expect datasheet.source_none_drawn {source_with_drawn {} sa} "dt_sa schematic"
+expect datasheet.source_loop {datasheet::source loop} "dt_core, dt_mixer and dt_integ extracted"
 expect datasheet.source_model {datasheet::source trim} "model"
+expect datasheet.source_alone {datasheet::source sa} "dt_sa extracted"
 expect datasheet.source_by_figure {datasheet::source mc offset_a_0p4_mv} "dt_sa extracted"
 expect datasheet.source_by_figure_model {datasheet::source mc nosig_abs_v} "model, with the offsets of the same seed's block runs"
+expect_error datasheet.source_no_figure {datasheet::source mc} "*by figure*"
 expect_error datasheet.source_unknown {datasheet::source newbench} "*no entry*"
+
+# CONFIGURATION
+set configRoot [file dirname [write_file config/signoff/demo.limits.toml "kind = \"models\"\n\n\[\[corner\]\]\nname = \"tt\"\n\n\[\[corner\]\]\nname = \"ss_hot\"\n\n\[\[spec\]\]\nname = \"gain_low\"\nfigure = \"vga_dc.gain_c0\"\nmax = 0.4\n\n\[\[spec\]\]\nname = \"trim_low\"\nfigure = \"trim.out_min_v\"\nmin = 0.3\nunit = \"V\"\n"]]
+set configRoot [file dirname $configRoot]
+write_file config/signoff/demo.toml "include = \"signoff/demo.limits.toml\"\n\n\[\[bench\]\]\nname = \"vga_dc\"\n\n\[\[spec\]\]\nname = \"window\"\nfigure = \"vga_dc.vcmi_v\"\nmin = 1.1\nmax = 1.2\nunit = \"V\"\nstretch = true\n"
+set later [expr {[clock seconds] + 60}]
+expect datasheet.config_rows {dict keys [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0]} {gain_low trim_low window}
+expect datasheet.config_corners {lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 2} {tt ss_hot}
+expect datasheet.config_limit_range {datasheet::row_limit [dict get [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0] window]} "at least 1.1, at most 1.2"
+expect datasheet.config_limit_text {datasheet::limit_text [dict get [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0] window]} "1.1 to 1.2 V"
+expect datasheet.config_limit_least {datasheet::row_limit [dict get [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0] trim_low]} "at least 0.3"
+expect datasheet.config_bench {dict get [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0] trim_low bench} trim
+expect datasheet.config_stretch {dict get [lindex [datasheet::config_rows signoff/demo.toml $later $configRoot] 0] window stretch} 1
+expect_error datasheet.config_edited_after_run {datasheet::config_rows signoff/demo.toml [expr {[clock seconds] - 3600}] $configRoot} "*changed after the run started*"
+expect_error datasheet.config_no_figure {
+    write_file config/signoff/bad.toml "\[\[spec\]\]\nname = \"gain_low\"\nmax = 0.4\n"
+    datasheet::config_rows signoff/bad.toml $later $configRoot
+} "*without a name or a BENCH.FIGURE*"
+
+# ONE RUN
+# A run folder as signoff leaves it, with the configuration beside it in the same root.
+proc demo_run {values} {
+    global reportText deckText
+    set folder [file dirname [write_file config/build/demo/report.json $reportText]]
+    file mtime [write_file config/build/demo/.signoff ""] [expr {[clock seconds] + 10}]
+    write_file config/build/demo/spec/values.csv $values
+    foreach corner {tt ss_hot} {
+        write_file config/build/demo/spec/vga_dc/$corner/run.sp $deckText
+    }
+    return $folder
+}
+set demoValues "row,where,value,unit,netlist\ngain_low,tt,0.3,,layout\ngain_low,ss_hot,0.35,,layout\ngain_high,tt,2.1,,layout\ngain_high,ss_hot,2.2,,layout\nwindow,tt,1.12,V,layout\nwindow,ss_hot,1.19,V,layout\noffset,\"tt, sigma of 20 samples\",1.5,mV,schematic\nnosig,tt sample 1,0.01,V,schematic\nnosig,tt sample 2,0.03,V,schematic\n"
+set demoLimits "\[\[corner\]\]\nname = \"tt\"\n\n\[\[corner\]\]\nname = \"ss_hot\"\n\n"
+append demoLimits "\[\[spec\]\]\nname = \"gain_low\"\nfigure = \"vga_dc.gain_c0\"\nmax = 0.40\n\n\[\[spec\]\]\nname = \"gain_high\"\nfigure = \"vga_dc.gain_c15\"\nmin = 1.9\n\n"
+append demoLimits "\[\[spec\]\]\nname = \"trim_low\"\nfigure = \"trim.out_min_v\"\nmin = 0.3\nunit = \"V\"\n\n"
+append demoLimits "\[\[spec\]\]\nname = \"offset\"\nfigure = \"sa_offset.offset_mv\"\nstatistic = \"sigma\"\nsamples = 20\nmax = 3\nunit = \"mV\"\n\n"
+append demoLimits "\[\[spec\]\]\nname = \"nosig\"\nfigure = \"nosig.nosig_abs_v\"\nsamples = 20\nmax = 0.1\nunit = \"V\"\n"
+write_file config/signoff/demo.limits.toml $demoLimits
+set demoPending [datasheet::read_pending [write_file pending $pendingText]]
+
+set demoFolder [demo_run $demoValues]
+expect datasheet.run_worst_cell {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table gain_low] ss_hot} 0.35
+expect datasheet.run_pending_status {datasheet::row_status [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table trim_low]} "pending: the model is not built yet"
+expect datasheet.run_pending_not_zero {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table trim_low] tt} "not run"
+expect datasheet.run_stretch_status {datasheet::row_status [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table window]} "stretch, met"
+expect datasheet.run_sigma_cell {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table offset] tt} "1.5 (sigma of 20 seeds)"
+expect datasheet.run_seed_cell {datasheet::row_cell [dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table nosig] tt} "0.03 (worst of 2 seeds)"
+expect datasheet.run_corners {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] corners} {tt ss_hot}
+expect datasheet.run_source {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] table gain_low source} "dt_core, dt_mixer and dt_integ extracted"
+expect datasheet.run_conditions {dict get [datasheet::read_run $demoFolder $demoPending $configRoot] conditions ss_hot vdd} 1.62
+# A values file rewritten by a later design run no longer matches the report's worst.
+expect_error datasheet.run_values_of_another_run {
+    datasheet::read_run [demo_run [string map {0.35 0.33} $demoValues]] $demoPending $configRoot
+} "*not this run's*"
+expect_error datasheet.run_unknown_bench {
+    file mkdir [file join $demoFolder spec newbench]
+    datasheet::read_run $demoFolder $demoPending $configRoot
+} "*newbench has no entry*"
+file delete -force [file join $demoFolder spec newbench]
+expect_error datasheet.run_no_report {
+    file delete [file join $demoFolder report.json]
+    datasheet::read_run $demoFolder $demoPending $configRoot
+} "*no report*"
 
 # PLOT INPUTS
 set sweepText "# step_mv code out_v symbols trim_ok\n10 15 0.35 5 1\n25 3 0.41 5 1\n40 1 0.47 5 0\n"
@@ -111,3 +169,16 @@ expect_error plots.channel_times_differ {plots::read_channel [write_file channel
 expect_error plots.channel_garbled {plots::read_channel [write_file channel_out.dat " 0.0 1.0 0.0 8\n 4e-9 x 4e-9 8\n"]} "*not a number*"
 expect_error plots.channel_columns {plots::read_channel [write_file channel_out.dat " 0.0 1.0\n 4e-9 1.0\n"]} "*expected time, vout*"
 
+# NOISE LOGS
+set noiseLog ""
+foreach name $datasheet::noiseFigures value {858.62 652.06 558.61 4963.2 60.895 26.425 480.73 0.9999997} {
+    append noiseLog "$name = $value\n"
+}
+set noiseFolder [file dirname [write_file noise_run/.keep ""]]
+file delete -force [file join $noiseFolder spec]
+write_file noise_run/spec/noise/tt/run.log $noiseLog
+set noiseRun [dict create folder $noiseFolder corners {tt ss_hot}]
+expect_error datasheet.noise_corner_missing {datasheet::noise $noiseRun} "*no bench log*"
+write_file noise_run/spec/noise/ss_hot/run.log $noiseLog
+expect datasheet.noise_figure {dict get [datasheet::noise $noiseRun] ss_hot out_noise_rms_uv} 858.62
+expect datasheet.noise_not_run {datasheet::noise [dict create folder /nonexistent corners {tt}]} ""
