@@ -1,9 +1,9 @@
 namespace eval dt {
     variable logicGenerator "scripts/logic_cases.tcl"
     variable logicRefs {-0.2 0.2 0.3 0.4 0.5}
-    variable logicModes {search swap_refs swap_wires restart reset}
+    variable logicModes {search swap_refs swap_wires restart restart_done reset}
     variable logicEvents {
-        keep up down code0 code15 crossed outside clip seen restart late_start positive negative
+        keep up down code0 code15 crossed outside clip seen restart late_start repeat positive negative
     }
 }
 
@@ -110,6 +110,10 @@ set dt::logicCases {
     {restart_third ratio_1p50 restart 12000 38000 13000 3 40 {restart}}
     {restart_window ratio_1p50 restart 12000 38000 13000 5 40 {restart}}
     {restart_late ratio_1p50 restart 12000 38000 13000 3 128 {late_start}}
+    {again_120 ratio_1p30 restart_done 12000 38000 13000 0 120 {repeat}}
+    {again_127 ratio_1p30 restart_done 12000 38000 13000 0 127 {repeat}}
+    {again_ff_cold_120 sr1_ff_cold restart_done 12000 38000 13000 0 120 {repeat}}
+    {again_ff_cold_127 sr1_ff_cold restart_done 12000 38000 13000 0 127 {repeat}}
 }
 
 # COMPUTING PROCEDURES
@@ -252,6 +256,9 @@ proc dt::logic_case_line {case sets} {
     }
     if {$mode eq "restart" && ($frame < 1 || $frame > 5 || $chip > 129)} {
         error "case $name: a restart needs a frame 1 to 5 and a chip 0 to 129"
+    }
+    if {$mode eq "restart_done" && ($frame != 0 || $chip > 129)} {
+        error "case $name: a restart after a finished search needs frame 0 and a chip 0 to 129"
     }
     if {![llength $events]} {
         error "case $name: no events to show"

@@ -11,8 +11,9 @@ module dt_logic_tb;
 
   // EVENTS
   localparam int KEEP = 0, UP = 1, DOWN = 2, CODE0 = 3, CODE15 = 4, CROSSED = 5, OUTSIDE = 6,
-                 CLIPPED = 7, SEEN = 8, RESTART = 9, LATE_START = 10, POSITIVE = 11, NEGATIVE = 12;
-  localparam int EVENTS = 13;
+                 CLIPPED = 7, SEEN = 8, RESTART = 9, LATE_START = 10, REPEAT = 11, POSITIVE = 12,
+                 NEGATIVE = 13;
+  localparam int EVENTS = 14;
 
   // The reset test drives dt_trim's clock and inputs itself, and a swapped bench crosses
   // the latches.
@@ -68,6 +69,10 @@ module dt_logic_tb;
   logic       frame_pin_a;
   logic       frame_pin_b;
   bit         checks_on = 1'b0;
+  logic [3:0] code_last;                  // dt_trim's code after the previous chip's edge
+  bit         reset_seen = 1'b1;          // rst_n fell since that edge
+
+  always @(negedge rst_n) reset_seen = 1'b1;
 
   // RESULTS OF ONE SEARCH
   logic [3:0] codes_after [1:SEARCH_FRAMES];
@@ -233,6 +238,14 @@ module dt_logic_tb;
     for (int chip = 0; chip < CHIPS; chip++) begin
       @(posedge clk);
       #(DELAY);
+
+      // The code may move only on the edge that ends chip 128, or in reset.
+      if (checks_on && rst_n === 1'b1 && !reset_seen && code !== code_last && chip != CHIPS - 1)
+        fail($sformatf("code moved from %0d to %0d at the start of chip %0d", code_last, code,
+                       chip));
+      code_last = code;
+      if (rst_n === 1'b1) reset_seen = 1'b0;
+
       if (start_sampled) begin
         start_sampled = 1'b0;
         rule_start();
@@ -310,9 +323,12 @@ module dt_logic_tb;
 
   // ONE STEP
   // The search that the previous frame started, one positive and one negative symbol at the
-  // result, and the start of the next search when there is one.
+  // result, and the start of the next search in chip following_chip of the last frame when there
+  // is one. The settled code, trim_ok and output at that code are returned.
   task automatic trim_step(input real step, input real step_following, input bit start_following,
-                           input int restart_frame, input int restart_chip);
+                           input int restart_frame, input int restart_chip,
+                           input int following_chip, output logic [3:0] settled_code,
+                           output logic settled_ok, output real settled_out);
     int symbols;
     int frames;
     int start_chip;
@@ -401,13 +417,16 @@ module dt_logic_tb;
     end
 
     $display("  %4.1f mV codes %s ok=%b out=%.4f V", step * 1e3, trace, trim_ok, final_out);
+    settled_code = code;
+    settled_ok = trim_ok;
+    settled_out = final_out;
 
     // operation: a positive and a negative symbol at the trimmed code
     sign_next = -1;
     frame(-1);
     sign_next = 1;
     step_next = step_following;
-    frame(start_following ? CHIPS - 1 : -1);
+    frame(start_following ? following_chip : -1);
   endtask
 
   // RESET TEST
@@ -434,6 +453,9 @@ module dt_logic_tb;
   endfunction
 
   task automatic reset_test(input real step);
+    logic [3:0] settled_code;
+    logic settled_ok;
+    real settled_out;
     // power-up: dt_trim unknown, its clock idle low and its inputs unknown, then reset
     checks_on = 1'b0;
     clk_forced = 1'b0;
@@ -492,7 +514,7 @@ module dt_logic_tb;
     // a clean search, then an asynchronous reset in the third frame of the next one, with
     // dt_trim's clock stopped high, then unknown, then stopped low
     frame(CHIPS - 1);
-    trim_step(step, step, 1'b1, 0, 0);
+    trim_step(step, step, 1'b1, 0, 0, CHIPS - 1, settled_code, settled_ok, settled_out);
     frame(-1);
     frame(-1);
     fork
@@ -518,7 +540,7 @@ module dt_logic_tb;
     join
 
     // the search that follows
-    trim_step(step, step, 1'b0, 0, 0);
+    trim_step(step, step, 1'b0, 0, 0, CHIPS - 1, settled_code, settled_ok, settled_out);
   endtask
 
   // CASE LIST
@@ -539,6 +561,7 @@ module dt_logic_tb;
       SEEN: return "seen";
       RESTART: return "restart";
       LATE_START: return "late_start";
+      REPEAT: return "repeat";
       POSITIVE: return "positive";
       default: return "negative";
     endcase
@@ -581,6 +604,9 @@ module dt_logic_tb;
     reg [8*1024-1:0] line;
     int from_uv, to_uv, by_uv, restart_frame, restart_chip;
     int cases, steps;
+    logic [3:0] first_code, second_code;
+    logic first_ok, second_ok;
+    real first_out, second_out;
 
     if (!$value$plusargs("cases=%s", cases_path)) $fatal(1, "dt_logic_tb: no +cases=FILE");
     folder = ".";
@@ -615,7 +641,11 @@ module dt_logic_tb;
       case_failures = 0;
       swap_refs = (mode == "swap_refs");
       swap_wires = (mode == "swap_wires");
-      if (mode != "restart") begin
+      if (mode == "restart_done") begin
+        if (restart_frame != 0 || restart_chip < 0 || restart_chip > 129)
+          $fatal(1, "dt_logic_tb: case %s: restart after a search in chip %0d of frame %0d",
+                 case_name, restart_chip, restart_frame);
+      end else if (mode != "restart") begin
         restart_frame = 0;
         restart_chip = -1;
       end else if (restart_frame < 1 || restart_frame > 5 || restart_chip < 0 || restart_chip > 129)
@@ -638,7 +668,28 @@ module dt_logic_tb;
         power_up(from_uv * 1e-6, 1'b1);
         for (int uv = from_uv; uv <= to_uv; uv += by_uv) begin
           trim_step(uv * 1e-6, (uv + by_uv) * 1e-6, uv + by_uv <= to_uv, restart_frame,
-                    restart_chip);
+                    restart_chip, CHIPS - 1, first_code, first_ok, first_out);
+          steps++;
+        end
+      end else if (mode == "restart_done") begin
+        // At each step a search, then a second one at the same step started in chip
+        // restart_chip of the last frame after the first has ended. It must end as the first.
+        power_up(from_uv * 1e-6, 1'b1);
+        for (int uv = from_uv; uv <= to_uv; uv += by_uv) begin
+          trim_step(uv * 1e-6, uv * 1e-6, 1'b1, 0, -1, restart_chip, first_code, first_ok,
+                    first_out);
+          trim_step(uv * 1e-6, (uv + by_uv) * 1e-6, uv + by_uv <= to_uv, 0, -1, CHIPS - 1,
+                    second_code, second_ok, second_out);
+          if (second_ok === 1'b1 && first_out >= 0.3 && first_out <= 0.5
+              && (second_out < 0.3 || second_out > 0.5))
+            fail($sformatf("search started in chip %0d settled at %.4f V with trim_ok high, outside 0.3 to 0.5 V",
+                           restart_chip, second_out));
+          if ({second_code, second_ok} !== {first_code, first_ok})
+            fail($sformatf("search started in chip %0d after a finished one ended on code %0d ok=%b at %.4f V, the first on %0d ok=%b at %.4f V",
+                           restart_chip, second_code, second_ok, second_out, first_code,
+                           first_ok, first_out));
+          else
+            events[REPEAT]++;
           steps++;
         end
       end else

@@ -52,5 +52,10 @@ expect_error logic_cases.unknown_mode {dt::logic_case_line {a ends sweep 10000 4
 expect_error logic_cases.unknown_event {dt::logic_case_line {a ends search 10000 40000 1000 0 0 kept} $dt::logicSets} "*unknown event 'kept'*"
 expect_error logic_cases.unknown_set {dt::logic_case_line {a nothing search 10000 40000 1000 0 0 keep} $dt::logicSets} "*no parameter set*"
 expect_error logic_cases.step_range {dt::logic_case_line {a ends search 5000 40000 1000 0 0 keep} $dt::logicSets} "*outside 10 to 40 mV*"
+expect logic_cases.case_line_restart_done {
+    dt::logic_case_line {again ratio_1p30 restart_done 12000 38000 13000 0 127 {repeat}} $dt::logicSets
+} "again ratio_1p30.params restart_done 12000 38000 13000 0 127 repeat"
+expect_error logic_cases.restart_done_frame {dt::logic_case_line {a ends restart_done 10000 40000 1000 2 120 repeat} $dt::logicSets} "*frame 0*"
+expect_error logic_cases.restart_done_chip {dt::logic_case_line {a ends restart_done 10000 40000 1000 0 130 repeat} $dt::logicSets} "*chip 0 to 129*"
 expect_error logic_cases.restart_frame {dt::logic_case_line {a ends restart 10000 40000 1000 6 40 restart} $dt::logicSets} "*frame 1 to 5*"
 expect_error logic_cases.short_line {dt::logic_case_line {a ends search 10000 40000} $dt::logicSets} "*5 fields*"
