@@ -18,12 +18,13 @@ vrst rst_n 0 pwl(0 0 1.01u 0 1.011u {vdd})
 vstart trim_start 0 pwl(0 0 8.01u 0 8.011u {vdd} 8.21u {vdd} 8.211u 0)
 vsym sym_end 0 pwl(0 0 25.61u 0 25.611u {vdd} 25.81u {vdd} 25.811u 0 26u 0) r=0
 
+* trim_start in chip 40 of frame 0 begins the search at the end of that frame's chip 128.
 * The latches change 70 ns into chip 128 and hold until the next decision. In the SAR
 * symbols cmp_b is the complement of cmp_a and must be ignored, so a swap of the two
-* shows in the codes. Frames 0 to 5 give (a, b) = 10 01 10 01 01 11.
-vcmpa cmp_a 0 pwl(0 0 25.67u 0 25.671u {vdd} 51.67u {vdd} 51.671u 0 77.67u 0 77.671u {vdd}
-+ 103.67u {vdd} 103.671u 0 155.67u 0 155.671u {vdd})
-vcmpb cmp_b 0 pwl(0 0 51.67u 0 51.671u {vdd} 77.67u {vdd} 77.671u 0 103.67u 0 103.671u {vdd})
+* shows in the codes. Frames 1 to 6 give (a, b) = 10 01 10 01 01 11.
+vcmpa cmp_a 0 pwl(0 0 51.67u 0 51.671u {vdd} 77.67u {vdd} 77.671u 0 103.67u 0 103.671u {vdd}
++ 129.67u {vdd} 129.671u 0 181.67u 0 181.671u {vdd})
+vcmpb cmp_b 0 pwl(0 0 77.67u 0 77.671u {vdd} 103.67u {vdd} 103.671u 0 129.67u 0 129.671u {vdd})
 
 * DUT
 * One threshold at vdd/2, so that no input passes through X.
@@ -40,7 +41,7 @@ aout [dcode3 dcode2 dcode1 dcode0 ddone dok] [out_code3 out_code2 out_code1 out_
 
 .control
 set num_threads=1
-tran 10n 156u
+tran 10n 182u
 
 * CODES
 * Each figure is read in the middle of chip 129, after the sample edge of its frame.
@@ -51,6 +52,7 @@ let donev = v(out_done) gt high
 let okv = v(out_ok) gt high
 
 let code_reset = -1
+let code_start = -1
 let code_1 = -1
 let code_2 = -1
 let code_3 = -1
@@ -62,18 +64,19 @@ let trim_done = -1
 let trim_ok = -1
 
 meas tran code_reset find codev at=5u
-meas tran code_1 find codev at=25.9u
-meas tran code_2 find codev at=51.9u
-meas tran code_3 find codev at=77.9u
-meas tran code_4 find codev at=103.9u
-meas tran code_5 find codev at=129.9u
-meas tran code_6 find codev at=155.9u
-meas tran done_4 find donev at=103.9u
-meas tran trim_done find donev at=155.9u
-meas tran trim_ok find okv at=155.9u
+meas tran code_start find codev at=25.9u
+meas tran code_1 find codev at=51.9u
+meas tran code_2 find codev at=77.9u
+meas tran code_3 find codev at=103.9u
+meas tran code_4 find codev at=129.9u
+meas tran code_5 find codev at=155.9u
+meas tran code_6 find codev at=181.9u
+meas tran done_4 find donev at=129.9u
+meas tran trim_done find donev at=181.9u
+meas tran trim_ok find okv at=181.9u
 
 * CHECKS
-let missing = (code_reset lt 0) + (code_1 lt 0) + (code_2 lt 0) + (code_3 lt 0) + (code_4 lt 0)
+let missing = (code_reset lt 0) + (code_start lt 0) + (code_1 lt 0) + (code_2 lt 0) + (code_3 lt 0) + (code_4 lt 0)
 let missing = missing + (code_5 lt 0) + (code_6 lt 0) + (done_4 lt 0) + (trim_done lt 0) + (trim_ok lt 0)
 if missing gt 0
   echo "Error: $&missing measures of the dt_trim outputs found nothing"

@@ -289,6 +289,12 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - minor
      - The estimate joins the window comparator's error total of DR12 (below).
      - The noise bench (out_noise_rms_uv) in the whole run.
+   * - DR35
+     - trim_start in chip 120 after a finished search moved the code mid-frame: code 7, 0.90 V,
+       trim_ok high.
+     - serious
+     - A start waits for the edge ending chip 128.
+     - Logic bench cases again_120 to again_ff_cold_127.
 
 Window comparator error at 0.3 V
 --------------------------------

@@ -16,7 +16,7 @@ Port          Direction  Description
 ============  =========  ===================================================================
 clk           input      chip clock, 5 MHz; rising edges are the chip boundaries
 rst_n         input      asynchronous reset, active low
-trim_start    input      a rising level, sampled while sym_end is low, starts a search
+trim_start    input      a rising level, sampled while sym_end is low, asks for a search
 sym_end       input      high for exactly chip 128 of every frame
 cmp_a         input      latch of comparator a, the upper threshold
 cmp_b         input      latch of comparator b, the lower threshold
@@ -36,20 +36,32 @@ integrator. sym_end is high for exactly chip 128.
   the edge at the end of chip 128. The SR latches have held their result for about 80 ns by
   then, and clk_cmp has already fallen, so the sample never meets a precharge.
 - The code therefore changes only at the start of chip 129, while the integrator is in
-  reset.
+  reset. This holds for the start of a search as for every symbol.
 - Comparator inputs on every other edge are ignored.
 
 Starting a search
 -----------------
 
 trim_start is sampled on clk while sym_end is low, and must be high on at least one such
-edge. The first edge that finds it high after an edge that found it low starts a search:
-the code is set to 8 and trim_done and trim_ok are cleared. Holding trim_start high does not
-start a second search. A start also abandons a search under way.
+edge. The first edge that finds it high after an edge that found it low asks for a search,
+and the request is held until the edge that ends the next chip 128. On that edge the code
+is set to 8 and trim_done and trim_ok are cleared, so the search begins at the start of
+chip 129 and its first SAR symbol is the next frame, integrated at code 8 throughout. The
+comparators of the frame that ends there are ignored. Holding trim_start high does not
+start a second search.
 
-The first SAR symbol is the frame whose sym_end is the first one after trim_start was
-sampled high. A trim_start that is high only on the edge ending chip 128 is not sampled.
-After reset no search runs until trim_start.
+================================  ==========================================================
+trim_start sampled high in        the search begins at the start of chip 129 of
+================================  ==========================================================
+chips 0 to 127                    the same frame
+chip 129                          the next frame, so that frame ends at the old code
+chip 128 alone                    not sampled, no search
+================================  ==========================================================
+
+A start during a search abandons it on the same edge: the symbol whose frame ends there is
+not taken, and the next frame is SAR symbol 1 again. After reset no search runs until
+trim_start. A bench that starts a search in its power-up gives sym_end in the last chip but
+one, standing in for chip 128, so that the first frame is SAR symbol 1.
 
 Symbols
 -------
@@ -115,8 +127,9 @@ Verification
 ``tb/dt_trim_tb.sv`` models the channel as a monotonic table out(c) and answers cmp_a and
 cmp_b from it at 70 ns into chip 128, with the references of the bench's own schedule. It
 checks the code after each symbol against known answers, checks that the code moves only at
-the start of chip 129, at a start or in reset, and counts every unknown output after reset
-as a failure. The cases are listed below with the codes after symbols 1 to 5.
+the start of chip 129 or in reset, and counts every unknown output after reset as a failure.
+A start comes in chip 40 unless the case names another chip. The cases are listed below with
+the codes after symbols 1 to 5.
 
 =====================================  ==================  =========
 Case                                   Codes               trim_ok
@@ -130,6 +143,9 @@ too little gain at code 15             12 14 15 15 15      0
 comparator b stuck low                 4 6 7 7 7           0
 trim_start held for 300 chips          4 6 7 7 7           1
 restart after a finished search        4 6 5 5 6           1
+start in chip 127 after a search       4 6 7 7 7           1
+start in chip 120 after a search       4 6 5 5 6           1
+start in chip 129 after a search       4 6 7 7 7           1
 restart during a search                4 2, abandoned      0
 restarted search                       4 6 7 7 7           1
 asynchronous reset during a search     8                   0
@@ -139,8 +155,8 @@ A window move down needs the output to grow between the SAR and the window symbo
 a monotonic table read by sound comparators ends the SAR at or below 0.4 V. The bench adds
 0.15 V to the output of the window symbol for that case.
 
-``benches/trim_cosim.sp`` runs the wrapper in d_cosim over six frames of a fixed comparator
-pattern. Through the SAR symbols cmp_b is the complement of cmp_a, so a swap of the two
+``benches/trim_cosim.sp`` runs the wrapper in d_cosim over the frame in which trim_start comes
+and six frames of a fixed comparator pattern. Through the SAR symbols cmp_b is the complement of cmp_a, so a swap of the two
 inputs shows in the codes. The deck stops with an error when a measure finds nothing or when
 the code after reset is not 8, which is what a model that did not load gives.
 

@@ -341,3 +341,19 @@ PMOS diffusion too far from its well tap
 - Cause: each 48/6 PMOS unit was one 24 um finger pair, taller than the rule allows between taps.
 - Fix: every unit is four 12 um fingers (nf=4 in the schematic too), with n-tap strips between the
   PMOS rows.
+
+Search started late in a frame settling outside the window
+----------------------------------------------------------
+
+- Seen: after a finished search, trim_start in chip 120 or 127 of a frame gave code 7 at every step
+  with trim_ok high, 0.494, 0.900 and 0.900 V at 12, 25 and 38 mV on the logic bench's set
+  ratio_1p30, where the first searches had ended on codes 6, 3 and 1 (logic bench, model with
+  dt_trim in Icarus).
+- Cause: dt_trim acted on a start on the next clock edge, so the code went to 8 in the middle of the
+  frame under way and that frame's sym_end was taken as SAR symbol 1. The frame had been integrated
+  almost wholly at the old code, so the first trial read below 0.4 V and bit 3 was kept. The benches
+  had missed it because dt_trim_tb read its table at the code present in chip 128, and the logic
+  bench marked such a search as mixed and skipped its SAR check.
+- Fix: a start is held until the edge that ends chip 128, where the code is set to 8, so SAR symbol 1
+  is the next whole frame. The logic bench fails any code that moves on another edge and runs a second
+  search after a finished one, started in chip 120 or 127, which must end as the first.

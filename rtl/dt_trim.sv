@@ -20,14 +20,16 @@ module dt_trim (
   logic [2:0] symbol;              // symbol of the next sym_end, 1 to 5, or idle
   logic       start_previous;      // trim_start at the last edge with sym_end low
   logic       start;
+  logic       start_pending;       // a start waits for the edge that ends chip 128
   logic [1:0] bit_index;
   logic [3:0] code_sar;
   logic [3:0] code_window;
   logic       window_ok;
 
   // START REQUEST
-  // A search starts on a rising trim_start, so that a level held high
-  // through a frame cannot restart the search under way.
+  // A rising trim_start is held until the edge that ends chip 128, so that the
+  // code never moves inside a frame and SAR symbol 1 is a whole frame at code 8.
+  // A level held high through a frame cannot restart the search under way.
   assign start = trim_start && !sym_end && !start_previous;
 
   // SAR STEP
@@ -66,15 +68,19 @@ module dt_trim (
       trim_ok <= 1'b0;
       symbol <= SYMBOL_IDLE;
       start_previous <= 1'b0;
+      start_pending <= 1'b0;
     end else begin
       if (!sym_end)
         start_previous <= trim_start;
+      if (start)
+        start_pending <= 1'b1;
 
-      if (start) begin
+      if (sym_end && start_pending) begin
         code <= CODE_START;
         trim_done <= 1'b0;
         trim_ok <= 1'b0;
         symbol <= 3'd1;
+        start_pending <= 1'b0;
       end else if (sym_end && symbol == SYMBOL_WINDOW) begin
         code <= code_window;
         trim_done <= 1'b1;

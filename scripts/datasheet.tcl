@@ -722,7 +722,7 @@ proc datasheet::intro_section {} {
 proc datasheet::frame_section {} {
     set text [datasheet::heading "Frame timing"]
     append text "A chip is 200 ns and a frame is 130 chips (26.0 us). Every frame signal comes from outside the "
-    append text "macro, and the code changes only in chip 129.\n\n"
+    append text "macro. The code changes only at the start of chip 129, for a new search as for every symbol.\n\n"
     set rows {
         {"0 to 127" "code, complement" low low "integrate, sensor driven by its code"}
         {128 "both low" low "high from 20 to 120 ns" "integrator holds, both comparators decide and their latches hold the result, dt_trim samples the latches at the chip's end"}
@@ -742,9 +742,10 @@ proc datasheet::frame_section {} {
 proc datasheet::trim_section {} {
     set text [datasheet::heading Trim]
     append text "dt_trim runs on the 5 MHz chip clock and reads the two comparator latches once a frame, on the "
-    append text "clock edge that ends chip 128. A rising trim_start sets the code to 8 and starts a search of four "
-    append text "SAR symbols against 0.4 V and one window symbol against 0.3 and 0.5 V. The code found becomes a "
-    append text "pin and holds until the next search or reset.\n\n"
+    append text "clock edge that ends chip 128. A rising trim_start is held until that edge, where the code is set "
+    append text "to 8, so that the search begins at the start of chip 129 and its first symbol is the next whole "
+    append text "frame. The search has four SAR symbols against 0.4 V and one window symbol against 0.3 and 0.5 V. "
+    append text "The code found becomes a pin and holds until the next search or reset.\n\n"
     set rows {
         {"SAR symbols 1 to 4" "0.4 V" "0.4 V" "out > 0.4 V" "not used"}
         {"window symbol 5" "0.5 V" "0.3 V" "out > 0.5 V" "out > 0.3 V"}

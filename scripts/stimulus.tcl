@@ -93,6 +93,10 @@ proc dt::channel_levels {plan startNs} {
     lappend levels(rst) {0 1}
     lappend levels(clk_cmp) {0 0}
     lappend levels(sym_end) {0 0}
+    # The power-up's last two chips stand in for chips 128 and 129, so that a search asked for
+    # before them begins on the end of the first and the first frame is its first symbol.
+    lappend levels(sym_end) [list [expr {$startNs - 2 * $chipNs + 50}] 1]
+    lappend levels(sym_end) [list [expr {$startNs - $chipNs + 50}] 0]
     lappend levels(drive_p) {0 0}
     lappend levels(drive_n) {0 1}
     set first [lindex $plan 0]

@@ -49,20 +49,22 @@ module dt_logic_tb;
   int         rule_symbol = 0;            // symbol of the next sym_end, 1 to 5, or 0 when idle
   bit         rule_done = 1'b0;
   bit         rule_ok = 1'b0;
-  bit         rule_restarted = 1'b0;      // a start arrived while a search was under way
+  bit         rule_pending = 1'b0;        // a start waits for the edge that ends chip 128
+  bit         rule_started = 1'b0;        // a start took effect on that edge of this frame
+  bit         rule_restarted = 1'b0;      // and abandoned a search under way
 
   // FRAME STATE
   real        step_now = 0.01;
   int         sign_now = 1;
   real        step_next = 0.01;
   int         sign_next = 1;
-  bit         start_sampled = 1'b0;       // trim_start high on the edge that ends chip 129
+  bit         start_sampled = 1'b0;       // trim_start high on the edge that ends this chip
   real        frame_out;
   real        frame_step;
   int         frame_sign;
   logic [3:0] frame_code;                 // the rule's code during the integration
   logic [3:0] frame_code_trim;            // dt_trim's
-  bit         frame_mixed;                // a start moved the code during the integration
+  bit         frame_mixed;                // a reset moved the code during the integration
   bit         frame_mismatch;
   real        frame_ref_a;
   real        frame_ref_b;
@@ -156,6 +158,8 @@ module dt_logic_tb;
 
   function automatic void rule_start();
     rule_restarted = (rule_symbol != 0);
+    rule_started = 1'b1;
+    rule_pending = 1'b0;
     rule_code = 4'd8;
     rule_symbol = 1;
     rule_done = 1'b0;
@@ -167,6 +171,8 @@ module dt_logic_tb;
     rule_symbol = 0;
     rule_done = 1'b0;
     rule_ok = 1'b0;
+    rule_pending = 1'b0;
+    rule_started = 1'b0;
     start_sampled = 1'b0;
   endfunction
 
@@ -195,8 +201,12 @@ module dt_logic_tb;
     if (rule_symbol == 0) begin
       if (frame_sign > 0 && a && b) events[POSITIVE]++;
       if (frame_sign < 0 && !a && !b) events[NEGATIVE]++;
+    end
+    if (rule_pending) begin
+      rule_start();
       return;
     end
+    if (rule_symbol == 0) return;
     next = rule_next(rule_symbol, rule_code, a, b);
     rule_code = next[3:0];
     if (rule_symbol == 5) begin
@@ -248,8 +258,7 @@ module dt_logic_tb;
 
       if (start_sampled) begin
         start_sampled = 1'b0;
-        rule_start();
-        if (chip > 0) frame_mixed = 1'b1;
+        rule_pending = 1'b1;
       end
       if (chip == 0) begin
         frame_code = rule_code;
@@ -284,7 +293,7 @@ module dt_logic_tb;
         frame_pin_b = cmp_b_trim;
       end
       if (chip == CHIPS - 1) begin
-        next_symbol = start_sampled ? 1 : rule_symbol;
+        next_symbol = rule_symbol;
         ref_a = schedule_ref(next_symbol, 1'b1, swap_refs);
         ref_b = schedule_ref(next_symbol, 1'b0, swap_refs);
         step_v = step_next;
@@ -322,9 +331,11 @@ module dt_logic_tb;
   endtask
 
   // ONE STEP
-  // The search that the previous frame started, one positive and one negative symbol at the
-  // result, and the start of the next search in chip following_chip of the last frame when there
-  // is one. The settled code, trim_ok and output at that code are returned.
+  // The search that a start in the previous frame asked for, which begins on the edge that ends
+  // chip 128 of that frame or, for a start in chip 129, of the next one. Then one positive and one
+  // negative symbol at the result, and the start of the next search in chip following_chip of the
+  // last frame when there is one. A restart comes in chip restart_chip of the frame of SAR or
+  // window symbol restart_frame. The settled code, trim_ok and output at that code are returned.
   task automatic trim_step(input real step, input real step_following, input bit start_following,
                            input int restart_frame, input int restart_chip,
                            input int following_chip, output logic [3:0] settled_code,
@@ -332,7 +343,7 @@ module dt_logic_tb;
     int symbols;
     int frames;
     int start_chip;
-    bit mixed_search;
+    bit restarted;
     bit monotonic;
     int sar_result;
     real out_table [16];
@@ -344,24 +355,32 @@ module dt_logic_tb;
     for (int c = 0; c < 16; c++) out_table[c] = channel.symbol_output(c, step, 1);
     symbols = 0;
     frames = 0;
-    mixed_search = 1'b0;
+    restarted = 1'b0;
+    rule_started = 1'b0;                  // a start that the last frame took began this search
     window_taken = 1'b0;
     trace = "8";
     step_next = step;
     sign_next = 1;
-    while (symbols < SEARCH_FRAMES) begin
+    while (symbols < SEARCH_FRAMES && frames < 3 * SEARCH_FRAMES) begin
       frames++;
-      start_chip = (frames == restart_frame) ? restart_chip : -1;
+      start_chip = -1;
+      if (!restarted && !rule_pending && restart_frame >= 1 && rule_symbol == restart_frame) begin
+        start_chip = restart_chip;
+        restarted = 1'b1;
+      end
       frame(start_chip);
-      if (rule_restarted) begin
-        rule_restarted = 1'b0;
-        events[RESTART]++;
-        symbols = 1;
-        mixed_search = frame_mixed;
+      if (rule_started) begin
+        rule_started = 1'b0;
+        symbols = 0;
         window_taken = 1'b0;
-        trace = {trace, frame_mixed ? " restart in the frame," : " restart, 8"};
-      end else
-        symbols++;
+        if (rule_restarted) begin
+          rule_restarted = 1'b0;
+          events[RESTART]++;
+          trace = {trace, " restart, 8"};
+        end
+        continue;
+      end
+      symbols++;
       codes_after[symbols] = code;
       trace = {trace, $sformatf(" %0d", code)};
       if (trim_done === 1'b1) break;
@@ -374,7 +393,7 @@ module dt_logic_tb;
     monotonic = 1'b1;
     for (int c = 1; c < 16; c++)
       if (out_table[c] < out_table[c - 1]) monotonic = 1'b0;
-    if (monotonic && !mixed_search && symbols == 5) begin
+    if (monotonic && symbols == 5) begin
       sar_result = 0;
       for (int c = 0; c < 16; c++)
         if (!pin(1'b1, out_table[c], 0.4, 0.4, swap_wires)) sar_result = c;
@@ -511,12 +530,12 @@ module dt_logic_tb;
     end
     force_compare = 1'b0;
 
-    // a clean search, then an asynchronous reset in the third frame of the next one, with
-    // dt_trim's clock stopped high, then unknown, then stopped low
+    // a clean search, then an asynchronous reset in the third symbol of the next one, with
+    // dt_trim's clock stopped high, then unknown, then stopped low; the next search begins at
+    // the end of the first frame after its start in chip 129
     frame(CHIPS - 1);
     trim_step(step, step, 1'b1, 0, 0, CHIPS - 1, settled_code, settled_ok, settled_out);
-    frame(-1);
-    frame(-1);
+    repeat (3) frame(-1);
     fork
       frame(CHIPS - 1);
       begin

@@ -47,7 +47,8 @@ module dt_model_tb;
   endtask
 
   // POWER-UP
-  // Reset for four chips; the reset chip that ends it starts the first frame as chip 129 would.
+  // Reset for five chips. trim_start is high in the third, sym_end in the fourth, which stands
+  // in for chip 128 so that the search begins on its end, and the fifth acts as chip 129.
   task automatic power_up(input real first_ref_a, input real first_ref_b);
     @(posedge clk);
     #(DELAY) rst_n = 1'b0;
@@ -63,6 +64,9 @@ module dt_model_tb;
     #(DELAY) trim_start = 1'b1;
     @(posedge clk);
     #(DELAY) trim_start = 1'b0;
+    sym_end = 1'b1;
+    @(posedge clk);
+    #(DELAY) sym_end = 1'b0;
   endtask
 
   // ONE TRIM

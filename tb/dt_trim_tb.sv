@@ -24,7 +24,7 @@ module dt_trim_tb;
   real window_shift = 0.0;               // output change between SAR and window symbols
   bit  cmp_b_stuck_low = 1'b0;
   int  bench_symbol = 0;                 // 0 before a start, 1 to 5 in the search, then normal
-  bit  start_edge = 1'b0;
+  bit  start_pending = 1'b0;             // a start waits for the edge that ends chip 128
 
   int  passed = 0;
   int  failed = 0;
@@ -68,11 +68,14 @@ module dt_trim_tb;
     end
 
   always @(posedge clk)
-    if (chip == CHIP_SYMBOL_END && bench_symbol >= 1)
+    if (chip == CHIP_SYMBOL_END && start_pending) begin
+      bench_symbol <= 1;
+      start_pending <= 1'b0;
+    end else if (chip == CHIP_SYMBOL_END && bench_symbol >= 1)
       bench_symbol <= bench_symbol + 1;
 
   // OUTPUT CHECKS
-  // The code may change only at the edge that ends chip 128, at a start, or in reset.
+  // The code may change only at the edge that ends chip 128, or in reset.
   logic [3:0] code_before;
 
   always @(posedge clk) begin
@@ -83,7 +86,7 @@ module dt_trim_tb;
       $display("  unknown output at %0t: code=%b done=%b ok=%b",
                $time, code, trim_done, trim_ok);
     end
-    if (rst_n && code !== code_before && chip != CHIP_SYMBOL_END + 1 && !start_edge) begin
+    if (rst_n && code !== code_before && chip != CHIP_SYMBOL_END + 1) begin
       case_errors++;
       $display("  code moved from %0d to %0d in chip %0d", code_before, code,
                (chip + CHIPS - 1) % CHIPS);
@@ -102,22 +105,24 @@ module dt_trim_tb;
   endfunction
 
   // SEQUENCE HELPERS
+  // CELL_DELAY into chip target. chip is read 1 ns after the edge, once it has moved.
   task automatic wait_chip(int target);
-    do @(posedge clk); while (chip != target);
-    #(CELL_DELAY);
+    do begin
+      @(posedge clk);
+      #1;
+    end while (chip != target);
+    #(CELL_DELAY - 1);
   endtask
 
-  task automatic pulse_start(int chips_high);
-    wait_chip(40);
+  // trim_start high from chip start_chip for chips_high chips. The search begins on the
+  // edge that ends the next chip 128.
+  task automatic pulse_start(int chips_high, int start_chip);
+    wait_chip(start_chip);
     trim_start = 1'b1;
-    start_edge = 1'b1;
-    bench_symbol = 1;
-    @(posedge clk);
-    #1;
+    start_pending = 1'b1;
     fork
       begin
-        #(CELL_DELAY - 1) start_edge = 1'b0;
-        repeat (chips_high - 1) @(posedge clk);
+        repeat (chips_high) @(posedge clk);
         #(CELL_DELAY) trim_start = 1'b0;
       end
     join_none
@@ -146,10 +151,11 @@ module dt_trim_tb;
   // One search from a start pulse: the codes after symbols 1 to 5 are given as
   // five hex digits, and two more frames in normal operation must hold the result.
   task automatic run_search(string name, logic [19:0] codes_expected, logic ok_expected,
-                            int start_chips = 1);
+                            int start_chips = 1, int start_chip = 40);
     logic [3:0] code_expected;
     $display("%s", name);
-    pulse_start(start_chips);
+    pulse_start(start_chips, start_chip);
+    wait_chip(CHIP_SYMBOL_END + 1);
     expect_outputs("after start", 4'd8, 1'b0, 1'b0);
     $write("  codes: 8");
     for (int symbol = 1; symbol <= 5; symbol++) begin
@@ -226,10 +232,21 @@ module dt_trim_tb;
     for (int c = 6; c < 16; c++) out_table[c] = 0.45 + 0.05 * (c - 6);
     run_search("restart after a finished search", 20'h46556, 1'b1);
 
-    // a start in the third frame of a search begins again at code 8
+    // starts late in a frame and between frames after a finished search: the frame under way
+    // ends at the old code, and SAR symbol 1 is the next whole frame
+    set_linear(0.037, 3.0);
+    run_search("start in chip 127 after a finished search", 20'h46777, 1'b1, 1, 127);
+    set_linear(0.03, 3.0);
+    for (int c = 6; c < 16; c++) out_table[c] = 0.45 + 0.05 * (c - 6);
+    run_search("start in chip 120 after a finished search", 20'h46556, 1'b1, 1, 120);
+    set_linear(0.037, 3.0);
+    run_search("start in chip 129 after a finished search", 20'h46777, 1'b1, 1, 129);
+
+    // a start in the third frame of a search begins again at code 8 when that frame ends
     $display("restart during a search");
     set_linear(0.11, 5.0);
-    pulse_start(1);
+    pulse_start(1, 40);
+    wait_chip(CHIP_SYMBOL_END + 1);
     $write("  codes: 8");
     repeat (2) begin
       wait_chip(CHIP_SYMBOL_END + 1);
@@ -244,7 +261,7 @@ module dt_trim_tb;
     // asynchronous reset during a search
     $display("reset during a search");
     set_linear(0.015, 3.0);
-    pulse_start(1);
+    pulse_start(1, 40);
     wait_chip(CHIP_SYMBOL_END + 1);
     wait_chip(60);
     #37 rst_n = 1'b0;

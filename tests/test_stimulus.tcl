@@ -18,6 +18,7 @@ expect stimulus.switches_open_chip128 {list [level_at $trimLevels(pn) 35700] [le
 expect stimulus.reset_chip129_only {list [level_at $trimLevels(rst) 35700] [level_at $trimLevels(rst) 35900] [level_at $trimLevels(rst) 36100]} {0 1 0}
 expect stimulus.clk_cmp_window {list [level_at $trimLevels(clk_cmp) 35615] [level_at $trimLevels(clk_cmp) 35625] [level_at $trimLevels(clk_cmp) 35715] [level_at $trimLevels(clk_cmp) 35725]} {0 1 1 0}
 expect stimulus.sym_end_spans_sample_edge {list [level_at $trimLevels(sym_end) 35640] [level_at $trimLevels(sym_end) 35800] [level_at $trimLevels(sym_end) 35860]} {0 1 0}
+expect stimulus.sym_end_power_up {list [level_at $trimLevels(sym_end) 9640] [level_at $trimLevels(sym_end) 9700] [level_at $trimLevels(sym_end) 9800] [level_at $trimLevels(sym_end) 9860] [level_at $trimLevels(sym_end) 20000]} {0 1 1 0 0}
 expect stimulus.negative_symbol_inverts {
     expr {[level_at $trimLevels(drive_p) [expr {10000 + 6 * 26000 + 100}]] != [level_at $trimLevels(drive_p) [expr {10000 + 5 * 26000 + 100}]]}
 } 1
