@@ -11,15 +11,27 @@ C {lab_pin.sym} 20 230 0 0 {name=lMN1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=lMN1b sig_type=std_logic lab=VSS}
 T {reference device, 2/4 fingers, long for ro so I_b holds over the supply range, same finger as the sink units} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN2 W=2 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=lMN2t sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 320 170 0 0 {name=lMN2t sig_type=std_logic lab=kc}
 C {lab_pin.sym} 280 200 0 0 {name=lMN2g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 230 0 0 {name=lMN2s sig_type=std_logic lab=rs}
 C {lab_pin.sym} 320 200 0 0 {name=lMN2b sig_type=std_logic lab=VSS}
 T {K=4 copies of MN1} 340 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -50 0 0 {name=MD3 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -80 0 0 {name=lMD3t sig_type=std_logic lab=xg}
+C {lab_pin.sym} -20 -50 0 0 {name=lMD3g sig_type=std_logic lab=xg}
+C {lab_pin.sym} 20 -20 0 0 {name=lMD3s sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 -50 0 0 {name=lMD3b sig_type=std_logic lab=VSS}
+T {cascode bias, a diode on MN1, so xg = nbias + Vgs and MC2 holds kc near nbias; low threshold so that MP1 keeps 0.3 V at 1.62 V and -20 C} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -50 0 0 {name=MC2 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -80 0 0 {name=lMC2t sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 280 -50 0 0 {name=lMC2g sig_type=std_logic lab=xg}
+C {lab_pin.sym} 320 -20 0 0 {name=lMC2s sig_type=std_logic lab=kc}
+C {lab_pin.sym} 320 -50 0 0 {name=lMC2b sig_type=std_logic lab=VSS}
+T {cascode of MN2, equal to MD3, so the drain of MN2 no longer follows VDD; in triode below about 1.75 V} 340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP1 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=lMP1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=lMP1g sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 920 230 0 0 {name=lMP1s sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 230 0 0 {name=lMP1s sig_type=std_logic lab=xg}
 C {lab_pin.sym} 920 200 0 0 {name=lMP1b sig_type=std_logic lab=VDD}
 T {unity PMOS mirror, L=4 for ro against VDD} 940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -60,16 +60,22 @@ C {lab_pin.sym} 620 450 0 0 {name=lMS4b sig_type=std_logic lab=VSS}
 T {drain switch, four times for eight units} 640 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 450 0 0 {name=MPA W=64 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 420 0 0 {name=lMPAt sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 450 0 0 {name=lMPAg sig_type=std_logic lab=sum}
-C {lab_pin.sym} 920 480 0 0 {name=lMPAs sig_type=std_logic lab=sum}
+C {lab_pin.sym} 880 450 0 0 {name=lMPAg sig_type=std_logic lab=pd}
+C {lab_pin.sym} 920 480 0 0 {name=lMPAs sig_type=std_logic lab=pd}
 C {lab_pin.sym} 920 450 0 0 {name=lMPAb sig_type=std_logic lab=VDD}
 T {unity mirror, W=64 keeps Vsd small for the top code at 1.62 V, L=4 for ro against VDD} 940 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MPB W=64 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=lMPBt sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 450 0 0 {name=lMPBg sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1180 450 0 0 {name=lMPBg sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 480 0 0 {name=lMPBs sig_type=std_logic lab=g}
 C {lab_pin.sym} 1220 450 0 0 {name=lMPBb sig_type=std_logic lab=VDD}
 T {unity mirror output, I1 into the boost} 1240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MCS W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 0 {name=lMCSt sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1480 450 0 0 {name=lMCSg sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1520 480 0 0 {name=lMCSs sig_type=std_logic lab=sum}
+C {lab_pin.sym} 1520 450 0 0 {name=lMCSb sig_type=std_logic lab=VSS}
+T {cascode of the units on vcmi, holds sum near 0.5 V whatever VDD; W=8 in two fingers for a small Vds at the top code at 1.62 V} 1540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MB1 W=1 L=1.4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lMB1t sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 700 0 0 {name=lMB1g sig_type=std_logic lab=d}
@@ -97,6 +103,7 @@ T {tail c, m = 3} 940 740 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=nbias}
+C {ipin.sym} -300 400 0 0 {name=p10 lab=vcas}
 C {ipin.sym} -300 120 0 0 {name=p3 lab=code3}
 C {ipin.sym} -300 160 0 0 {name=p4 lab=code2}
 C {ipin.sym} -300 200 0 0 {name=p5 lab=code1}

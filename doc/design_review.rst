@@ -295,6 +295,11 @@ otherwise. A part that is not built yet is said to be so, and its rows stand in 
      - serious
      - A start waits for the edge ending chip 128.
      - Logic bench cases again_120 to again_ff_cold_127.
+   * - DR36
+     - G(0) 0.408 at 1.98 V and 85 C (ff): the reference and the sink's units followed VDD.
+     - serious
+     - MN2 and the sink's units cascoded.
+     - Row vga_gain_lowest_hot_top_supply at tt, ss_hot and ff_cold.
 
 Window comparator error at 0.3 V
 --------------------------------

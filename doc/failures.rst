@@ -357,3 +357,31 @@ Search started late in a frame settling outside the window
 - Fix: a start is held until the edge that ends chip 128, where the code is set to 8, so SAR symbol 1
   is the next whole frame. The logic bench fails any code that moves on another edge and runs a second
   search after a finished one, started in chip 120 or 127, which must end as the first.
+
+Code-0 gain above 0.40 at the top supply and the hot end
+--------------------------------------------------------
+
+- Seen: the gain at code 0 read 0.4082, 0.4049 and 0.4008 at 1.98 V and 85 C with the transistors
+  and passives of ff_cold, tt and ss_hot (vga_dc, dt_core extracted), against at most 0.40. No
+  locked corner joins the top supply with 85 C.
+- Cause: at code 0 the pairs run near weak inversion, so the gain follows the tail current. From
+  1.62 to 1.98 V at ff and 85 C the reference current rose 2.6%, mostly through the drain of MN2,
+  which follows VDD under the PMOS diode, the sink's code-0 current 4.5%, because the drains of its
+  units follow VDD too, and the tail current 8.3%, because the boost stage grows faster than I1
+  (design runs of dt_core's schematic). Longer PMOS mirrors (L = 12) made the reference worse
+  (4.0%), since their channel-length modulation partly cancelled MN2's.
+- First attempt: cascodes on MN2 and on the sink's units, both with their gates on vcmi. vcmi
+  comes from the reference itself, and at ss_cold the operating point settled in a second state at
+  0.79 uA against 4.86 uA after either supply ramp (startup), with G(0) at 0.052 (vga_dc, schematic).
+  Left out.
+- Second attempt: the sink's cascode alone. G(0) at 1.98 V and 85 C fell to 0.387, 0.374 and 0.400
+  at tt, ss and ff (0.404, 0.392 and 0.416 before, schematic), too little margin at ff.
+- Third attempt: the sink's cascode, and MN2 cascoded by MC2 with its gate on a diode MD3 stacked
+  on MN1. With standard-threshold devices MP1 kept 0.2 V of drain-source voltage at 1.62 V and
+  -20 C, the reference fell 3.6% and G(15) at ss_cold fell from 2.236 to 2.108 (schematic), which
+  would leave the four-lane row vga_dc4 about 3% above 1.9. Left out.
+- Fix: the third attempt with MD3 and MC2 as low-threshold devices. G(0) at 1.98 V and 85 C is
+  0.3716, 0.3662 and 0.3770 at tt, ss_hot and ff_cold, and at the four corners G(0) is at most
+  0.3546 and G(15) at least 2.2227, with the four-lane G(15) at least 2.0097 (vga_dc, vga_dc4, dt_core
+  extracted, design runs). The tail current at code 0 now moves 3.1% from 1.62 to 1.98 V at ff and
+  85 C (schematic).

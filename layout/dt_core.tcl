@@ -9,7 +9,7 @@ set bus_x 85.5          ;# left edge of the met3 bus
 set column_pitch 0.8
 set bus_order {
     VSS inp inn rst rstb tail_a tail_b tail_c d g outp outn code0 code1 code2 code3
-    sum d1 d2 d3 d4 st pgate nbias rs ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmi vx vcmo vo VDD
+    sum pd d1 d2 d3 d4 st pgate kc xg nbias rs ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmi vx vcmo vo VDD
 }
 set ports {
     VDD VSS inp inn outp outn rst code3 code2 code1 code0 vcmi ibias_ota0 ibias_ota1 ibias_ota2 ibias_ota3 vcmo
@@ -21,9 +21,9 @@ set ports {
 # of the diode MP2. Dummies are single 8/4 fingers.
 set legend {
     D {pd p 8 4 1 - {VDD VDD}}
-    A {mpa p 8 4 8 sum {VDD sum VDD sum VDD sum VDD sum VDD}}
-    B {mpb p 8 4 8 sum {VDD g VDD g VDD g VDD g VDD}}
-    1 {mp1 p 8 4 1 pgate {VDD nbias}}
+    A {mpa p 8 4 8 pd {VDD pd VDD pd VDD pd VDD pd VDD}}
+    B {mpb p 8 4 8 pd {VDD g VDD g VDD g VDD g VDD}}
+    1 {mp1 p 8 4 1 pgate {VDD xg}}
     2 {mp2 p 8 4 1 pgate {VDD pgate}}
     3 {mp3 p 8 4 1 pgate {VDD vcmi}}
     4 {mp4 p 8 4 1 pgate {VDD vcmo}}
@@ -44,7 +44,7 @@ set mirror_box $::block_box
 set legend {
     D {md n 2 4 1 - {VSS VSS}}
     R {mn1 n 2 4 1 nbias {VSS nbias}}
-    K {mn2 n 2 4 1 nbias {rs pgate}}
+    K {mn2 n 2 4 1 nbias {rs kc}}
     a {mo0 n 2 4 1 nbias {VSS ibias_ota0}}
     b {mo1 n 2 4 1 nbias {VSS ibias_ota1}}
     c {mo2 n 2 4 1 nbias {VSS ibias_ota2}}
@@ -77,19 +77,22 @@ foreach line $array {
 set top [block_end $next n]
 set array_box $::block_box
 
-# SWITCHES, START-UP AND DIODES
-# The sink's drain switches, the start-up kick MS2 and sense MS3, the substrate PNP Q1 and the Vgs
-# diode MD2.
+# SWITCHES, CASCODES, START-UP AND DIODES
+# The sink's drain switches and its cascode MCS, the start-up kick MS2 and sense MS3, the substrate
+# PNP Q1, the Vgs diode MD2, and the reference's cascode MC2 beside its bias diode MD3.
 set elements {
     {n msw0 1 0.15 1 code0 {d1 sum}}
     {n msw1 1 0.15 1 code1 {d2 sum}}
     {n msw2 2 0.15 1 code2 {d3 sum}}
     {n msw3 4 0.15 1 code3 {d4 sum}}
+    {n mcs 4 0.5 2 vcmi {sum pd sum}}
     {n ms2 1 1 1 st {VSS pgate}}
     {n ms3_1 4 2 1 nbias {VSS st}}
     {n ms3_2 4 2 1 nbias {VSS st}}
     {q q1 vx VSS}
     {n md2 1 2 1 vo {VSS vo}}
+    {nl md3 2 1 2 xg {nbias xg nbias}}
+    {nl mc2 2 1 2 xg {kc pgate kc}}
 }
 block_begin 2.0 $top
 set next [row 2.0 $top 0.6 right $elements]

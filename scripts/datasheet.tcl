@@ -455,6 +455,23 @@ proc datasheet::report_rows {report} {
 
 # The cells of a row from its values: by corner, a sigma over seeds, or the worst over seeds. The
 # worst over every corner or seed is returned too, to hold against the report's figure.
+# The conditions of a row's "at" as words: " temp=85 vdd=1.98" gives "85 C, 1.98 V".
+proc datasheet::condition_words {conditions} {
+    set words {}
+    foreach condition $conditions {
+        lassign [split $condition =] name value
+        set units {temp C vdd V}
+        if {![dict exists $units $name]} {
+            error "unexpected condition '$condition' in the values file"
+        }
+        if {![datasheet::finite $value]} {
+            error "condition '$condition' has no number"
+        }
+        lappend words "[datasheet::number $value] [dict get $units $name]"
+    }
+    return [join $words ", "]
+}
+
 proc datasheet::row_cells {entries limit} {
     set corners {}
     set seeds {}
@@ -469,6 +486,9 @@ proc datasheet::row_cells {entries limit} {
             dict lappend seeds $corner $value
         } elseif {[regexp {^\w+$} $where]} {
             dict lappend corners $where [datasheet::number $value]
+            lappend values $value
+        } elseif {[regexp {^(\w+)((?: \w+=\S+)+)$} $where -> corner conditions]} {
+            dict lappend corners $corner "[datasheet::number $value] ([datasheet::condition_words $conditions])"
             lappend values $value
         } else {
             error "unexpected place '$where' in the values file"
@@ -654,6 +674,8 @@ proc datasheet::conditions_section {run} {
     set text [datasheet::heading "Operating conditions"]
     append text "The rows hold from 1.62 to 1.98 V and from -20 to 85 C. "
     append text "They are judged at the four corners below, as set in the run's decks. "
+    append text "The gain at code 0, which is highest at the top supply and the hot end, is also held at 1.98 V and 85 C "
+    append text "with the transistors and passives of tt, ss_hot and ff_cold (row ``vga_gain_lowest_hot_top_supply``). "
     append text "The sensor drivers of the testbenches have their own supply (vdrv), so the step is the same at every corner.\n\n"
     set rows {}
     foreach corner [dict get $run corners] {

@@ -45,6 +45,11 @@ expect datasheet.cells_corners {datasheet::row_cells {{tt 0.3} {ss_hot 0.35}} "a
 expect datasheet.cells_sigma {datasheet::row_cells {{{tt, sigma of 20 samples} 1.5}} "at most 3"} {{tt {1.5 (sigma of 20 seeds)}} 1.5}
 expect datasheet.cells_seeds_rising {datasheet::row_cells {{{tt sample 1} 0.01} {{tt sample 2} 0.03}} "at most 0.1"} {{tt {0.03 (worst of 2 seeds)}} 0.03}
 expect datasheet.cells_seeds_falling {datasheet::row_cells {{{tt sample 1} 0.03} {{tt sample 2} 0.01}} "at most 0.1"} {{tt {0.03 (worst of 2 seeds)}} 0.03}
+expect datasheet.cells_at_rising {datasheet::row_cells {{{tt temp=85.0 vdd=1.98} 0.37} {{ff_cold temp=85.0 vdd=1.98} 0.38}} "at most 0.4"} {{tt {0.37 (85 C, 1.98 V)} ff_cold {0.38 (85 C, 1.98 V)}} 0.38}
+expect datasheet.cells_at_falling {datasheet::row_cells {{{ff_cold temp=85.0 vdd=1.98} 0.38} {{tt temp=85.0 vdd=1.98} 0.37}} "at most 0.4"} {{ff_cold {0.38 (85 C, 1.98 V)} tt {0.37 (85 C, 1.98 V)}} 0.38}
+expect datasheet.condition_words {datasheet::condition_words " temp=-20 vdd=1.62"} "-20 C, 1.62 V"
+expect_error datasheet.condition_unknown {datasheet::condition_words " cload=1p"} "*unexpected condition*"
+expect_error datasheet.condition_garbled {datasheet::condition_words " temp=hot"} "*no number*"
 expect_error datasheet.cells_place {datasheet::row_cells {{{tt/seed 1} 0.01}} "at most 0.1"} "*unexpected place*"
 expect datasheet.limit_numbers {datasheet::limit_numbers "at least 1.10, at most 1.2"} {1.1 1.2}
 expect_error datasheet.worst_limit {datasheet::worst {1 2} "about 1"} "*neither*"

@@ -28,7 +28,10 @@ R_CS I1 in the gate drive of the tails, so that the tail grows faster than linea
 nearly linearly with the code. Unlike the letter, the boost stage is NMOS of the bias reference's
 type, and every NMOS that must track is drawn as one finger size, so the gain follows
 R_L R_CS / R_b^2 over process and temperature. R_L, R_CS and R_b are strings of one 1.41/6.9 um
-high-resistance poly segment.
+high-resistance poly segment. Because the boost makes the tail grow faster than I1, the drains of
+the reference's MN2 and of the sink's units are cascoded (MC2 on a low-threshold diode stacked on
+MN1, MCS on vcmi), so that the code-0 tail current moves 3.1% between 1.62 and 1.98 V at ff and
+85 C rather than 8.3% (design runs of dt_core's schematic).
 
 Every leaf is drawn. A short Magic Tcl script for each cell places the kit's device generators and
 wires them by coordinates, and the scripts share their shape, via, tap and row procedures through
