@@ -377,6 +377,35 @@ because R_int C_int and the resistor loads move with it. ``make drift-symbols`` 
      - 0.327 V
      - -3.7%, +2.6%
 
+Top supply with the hot end
+---------------------------
+
+No locked corner joins 1.98 V with 85 C, where the code-0 gain is highest: at code 0 the pairs run
+near weak inversion, so the gain follows the tail current, which grows with temperature and, before
+the cascodes, with the supply. The row ``vga_gain_lowest_hot_top_supply`` of
+``signoff/dawn_trim.toml`` therefore runs vga_dc at 1.98 V and 85 C with the transistors and
+passives of tt, ss_hot and ff_cold. dt_core, dt_mixer and dt_integ extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors and passives
+     - G(0), before the cascodes (design run)
+     - G(0), CI run of b1ed631
+   * - tt
+     - 0.4049
+     - 0.3716
+   * - ss_hot
+     - 0.4008
+     - 0.3662
+   * - ff_cold
+     - 0.4082
+     - 0.3770
+
+The cascodes of MN2 and of the sink's units are in the design failures. At the four locked corners
+the same run gives G(0) at most 0.3546 (ss_hot) against 0.3693 before, and G(15) at least 2.2227
+(ss_cold) against 2.294.
+
 CI time
 -------
 
@@ -425,6 +454,11 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 69 min 35 s
      - 468 min (463.7 user, 3.8 system)
      - dawn_trim rows 3239 s and faults 907 s
+   * - ``.ci/run`` on a clean clone of commit b1ed631, empty HOME, 8 cores, with the code-0 row at
+       1.98 V and 85 C; a design run of the drift bench overlapped its first 9 minutes
+     - 48 min 35 s
+     - 318 min (313.8 user, 3.7 system)
+     - dawn_trim rows 2192 s and faults 688 s, the channel decks 1271 to 1478 s a corner
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
@@ -504,3 +538,6 @@ The CI run of 6319c7d took 71 min 28 s against the aim of 30 minutes, within CI'
 wall time is set by the channel decks (38 to 41 minutes of analysis a corner, started 4 minutes in)
 and then by the faults, which rerun the trim bench at four corners (802 s). We leave the aim missed
 and recorded rather than drop a frame that a row needs.
+
+The CI run of b1ed631 took 48 min 35 s with the same deck settings, its channel decks 21 to 25
+minutes a corner. The 30-minute aim stays missed.

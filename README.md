@@ -66,8 +66,9 @@ in `spice/dt_ana.spice`. The pictures below are drawn by `make layout-png` (Magi
 ## Results
 
 The figures below come from the whole `signoff run` of every configuration that `.ci/run` ran on a
-clean clone of commit 6319c7d, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
-(1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Every block of every transistor bench is its extracted
+clean clone of commit b1ed631, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -20 C) and ff_cold (1.98 V, -20 C), and for the code-0 gain also at 1.98 V and 85 C with
+the transistors and passives of tt, ss_hot and ff_cold. Every block of every transistor bench is its extracted
 layout (capacitance only), and so are the benches' kit cells; the nets between the blocks carry the
 wire estimates of `spice/dt_ana.spice` until the macro is drawn. Model figures come from the
 real-number model on parameters from block runs of the same netlists (`doc/model.rst`). The
@@ -75,59 +76,60 @@ datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the last who
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| VGA gain at code 0 | at most 0.40 | 0.369 | ss_hot | extracted, vga_dc |
-| VGA gain at code 15 | at least 1.9 | 2.294 | ss_cold | extracted, vga_dc |
-| least gain step | at least 0 | 0.091 | ss_cold | extracted, vga_dc |
-| linearity G, least and largest | 0.5 to 1.5 | 1.004, 1.171 | ss_hot, ff_cold | extracted, vga_dc |
+| VGA gain at code 0 | at most 0.40 | 0.355 | ss_hot | extracted, vga_dc |
+| VGA gain at code 0, 1.98 V and 85 C | at most 0.40 | 0.377 | ff_cold transistors and passives | extracted, vga_dc |
+| VGA gain at code 15 | at least 1.9 | 2.223 | ss_cold | extracted, vga_dc |
+| least gain step | at least 0 | 0.087 | ss_cold | extracted, vga_dc |
+| linearity G, least and largest | 0.5 to 1.5 | 1.003, 1.168 | ss_hot, ff_cold | extracted, vga_dc |
 | VGA bandwidth at code 15 | at least 20 MHz | 40.7 MHz | ss_hot | extracted, vga_ac |
-| smaller signed symbol, 25 mV step | at least 0.3 V | 0.353 V at tt, 0.314 V over all corners | tt, ff_cold | extracted, channel |
+| smaller signed symbol, 25 mV step | at least 0.3 V | 0.336 V at tt, 0.336 V over all corners | tt | extracted, channel |
 | wrong decisions on the signed symbols | 0 | 0 | every corner | extracted, channel |
-| partner code | within 0.15 V | 0.055 V | tt | extracted, channel |
+| partner code | within 0.15 V | 0.053 V | tt | extracted, channel |
 | no signal, no mismatch drawn | within 0.1 V | 0.010 V | tt | extracted, channel |
-| channel power at code 15 | at most 0.8 mW | 0.355 mW | tt | extracted, power |
-| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.7%, +6.3% | ff_cold | extracted, drift |
-| integrator phase margin, DM and CM | at least 45 deg | 65.1, 75.5 deg | ff_cold | extracted, loop |
+| channel power at code 15 | at most 0.8 mW | 0.344 mW | tt | extracted, power |
+| gain drift at the trimmed code, -20 and 85 C | within 8% | -5.2%, +5.5% | ff_cold | extracted, drift |
+| integrator phase margin, DM and CM | at least 45 deg | 65.0, 75.5 deg | ff_cold | extracted, loop |
 | bias start-up, 1 us and 1 ms ramps | 0.95 to 1.05 | 1.00, 1.00 | every corner | extracted, startup |
 | model trim, least output over 10 to 40 mV | at least 0.3 V | 0.317 V | tt | model, trim |
-| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.422 V | ff_cold | model, trim |
+| model trim, largest output over 10 to 40 mV | at most 0.5 V | 0.405 V | ff_cold | model, trim |
 | model trim, most symbols | at most 5 | 5 | every corner | model, trim |
-| model against transistors, one symbol at the model's code | within 40 mV | 13.4 mV | tt | model and extracted, agree |
-| model with no signal, 20 seeds | within 0.1 V | 0.033 V | tt, seed 14 | model, mc |
+| model against transistors, one symbol at the model's code | within 40 mV | 13.2 mV | tt | model and extracted, agree |
+| model with no signal, 20 seeds | within 0.1 V | 0.021 V | tt, seed 3 | model, mc |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | Icarus, logic |
 | routing and DRC violations of dt_trim | 0 | 0 | | OpenROAD flow, flow |
-| setup and hold slack, slow corner | at least 0 | 17.47 ns, 0.678 ns | | routed dt_trim, flow |
-| setup and hold slack, fast corner | at least 0 | 19.17 ns, 0.183 ns | | routed dt_trim, flow |
+| setup and hold slack, slow corner | at least 0 | 17.53 ns, 0.593 ns | | routed dt_trim, flow |
+| setup and hold slack, fast corner | at least 0 | 19.18 ns, 0.161 ns | | routed dt_trim, flow |
 | derate applied, early and late | at least 5% | 5% | | flow |
 
 Project rows held in the same run, all on extractions: comparator hold (0 errors), decision time
 (6.19 ns at ss_hot), threshold error (2.17 mV at ff_cold), adjacent gain ratio (1.287 at ss_cold,
-at most 1.30), OTA gain (111.4 dB), trim_ok and the settled symbol on transistors (0.339 V at
-ff_cold, inside 0.3 to 0.5 V), vcmi (1.134 to 1.166 V), tail current (87.7 uA at tt), sensor step
-(24.48 mV at ff_cold), the comparator offsets over 20 seeds (sigma 1.50 to 1.79 mV, at most 3 mV),
-the OTA offset over 20 seeds (sigma 0.272 mV, at most 0.4 mV), no signal on transistors over 20
-seeds (0.042 V at seed 19), the poly-resistor noise check, and the VGA loaded by four lanes
-(vga_dc4: G(0) at most 0.334 at ss_hot and G(15) at least 2.074 at ss_cold, against 0.40 and 1.9).
+at most 1.30), OTA gain (111.3 dB), trim_ok and the settled symbol on transistors (0.356 V at
+ss_cold, inside 0.3 to 0.5 V), vcmi (1.131 to 1.160 V), tail current (83.7 uA at tt), sensor step
+(24.47 mV at ff_cold), the comparator offsets over 20 seeds (sigma 1.50 to 1.79 mV, at most 3 mV),
+the OTA offset over 20 seeds (sigma 0.280 mV, at most 0.4 mV), no signal on transistors over 20
+seeds (0.027 V at seed 20), the poly-resistor noise check, and the VGA loaded by four lanes
+(vga_dc4: G(0) at most 0.320 at ss_hot and G(15) at least 2.010 at ss_cold, against 0.40 and 1.9).
 The stretch rows (linearity within 0.8 to 1.2, bandwidth at least 30 MHz) are met. The channel's codes
-after the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 1 1 1 at
+after the five trim symbols were 4 2 3 3 3 at tt, 4 6 5 5 5 at ss_hot and ss_cold and 4 2 3 2 2 at
 ff_cold, each ending with trim_ok high.
 
 Each drawn leaf ends SIGNOFF PASS in its own configuration, on its extraction at the four corners:
 
 | configuration | its locked row | worst | where |
 |---|---|---|---|
-| signoff/dt_core.toml | gain at code 15 of dt_core alone, at least 1.9 | 2.30 | tt |
+| signoff/dt_core.toml | gain at code 15 of dt_core alone, at least 1.9 | 2.22 | ss_cold |
 | signoff/dt_mixer.toml | on-resistance of one switch path over VDD - 0.8 V to VDD, at most 1 kOhm | 372 Ohm | ss_hot |
-| signoff/dt_integ.toml | differential phase margin with the channel loads, at least 45 deg | 65.1 deg | ff_cold |
+| signoff/dt_integ.toml | differential phase margin with the channel loads, at least 45 deg | 65.0 deg | ff_cold |
 | signoff/dt_sa.toml | threshold error at -0.2 to 0.5 V, at most 10 mV | 2.17 mV | ff_cold |
 
 The extraction leaves the channel with a small systematic offset that the schematics did not have:
 the no-signal symbol reads 8 to 12 mV at the four corners and the two signed symbols differ by about
-22 mV at tt (0.375 and -0.353 V), where the no-signal symbol read 0.02 mV with only dt_core drawn.
+21 mV at tt (0.357 and -0.336 V), where the no-signal symbol read 0.02 mV with only dt_core drawn.
 Where it comes from is not traced yet. The model, which
-does not hold it, now agrees with the transistors to 13.4 mV against 3.2 mV before. The noise bench
-prints an estimate of the channel's output noise over one symbol at code 15, from .noise of the VGA
-and the integrator on their extractions, 0.90 mV rms at tt and 1.08 mV at ff_cold (unlocked figures,
-see the datasheet).
+does not hold it, agrees with the transistors to 13.2 mV, against 3.2 mV before the leaves were
+drawn. The noise bench prints an estimate of the channel's output noise over one symbol at code 15,
+from .noise of the VGA and the integrator on their extractions, 0.88 mV rms at tt and 1.06 mV at
+ff_cold (unlocked figures, see the datasheet).
 
 What stays outside the drawn blocks: the nets between the blocks, whose wire estimates in
 `spice/dt_ana.spice` stay until the macro is drawn, and the benches' own sensors, sources and
