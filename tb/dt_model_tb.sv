@@ -47,8 +47,9 @@ module dt_model_tb;
   endtask
 
   // POWER-UP
-  // Reset for five chips. trim_start is high in the third, sym_end in the fourth, which stands
-  // in for chip 128 so that the search begins on its end, and the fifth acts as chip 129.
+  // Six chips with the channel in reset: rst_n low in the first two, trim_start high in the
+  // fourth, sym_end in the fifth, which stands in for chip 128 so that the search begins on its
+  // end, and the sixth acts as chip 129.
   task automatic power_up(input real first_ref_a, input real first_ref_b);
     @(posedge clk);
     #(DELAY) rst_n = 1'b0;
