@@ -27,7 +27,7 @@ C {lab_pin.sym} 320 -80 0 0 {name=lMC2t sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 280 -50 0 0 {name=lMC2g sig_type=std_logic lab=xg}
 C {lab_pin.sym} 320 -20 0 0 {name=lMC2s sig_type=std_logic lab=kc}
 C {lab_pin.sym} 320 -50 0 0 {name=lMC2b sig_type=std_logic lab=VSS}
-T {cascode of MN2, equal to MD3, so the drain of MN2 no longer follows VDD; in triode below about 1.75 V} 340 -10 0 0 0.2 0.2 {}
+T {cascode of MN2, equal to MD3, so the drain of MN2 no longer follows VDD; in triode at the low end of the supply, where MN2 still saturates} 340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP1 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=lMP1t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=lMP1g sig_type=std_logic lab=pgate}

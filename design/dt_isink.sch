@@ -75,7 +75,7 @@ C {lab_pin.sym} 1520 420 0 0 {name=lMCSt sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1480 450 0 0 {name=lMCSg sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1520 480 0 0 {name=lMCSs sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1520 450 0 0 {name=lMCSb sig_type=std_logic lab=VSS}
-T {cascode of the units on vcmi, holds sum near 0.5 V whatever VDD; W=8 in two fingers for a small Vds at the top code at 1.62 V} 1540 490 0 0 0.2 0.2 {}
+T {cascode of the units on vcmi, holds sum at 0.32 to 0.48 V over the corners whatever VDD; W=8 in two fingers for a small Vds at the top code at 1.62 V} 1540 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MB1 W=1 L=1.4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lMB1t sig_type=std_logic lab=d}
 C {lab_pin.sym} -20 700 0 0 {name=lMB1g sig_type=std_logic lab=d}

@@ -453,8 +453,6 @@ proc datasheet::report_rows {report} {
     return $rows
 }
 
-# The cells of a row from its values: by corner, a sigma over seeds, or the worst over seeds. The
-# worst over every corner or seed is returned too, to hold against the report's figure.
 # The conditions of a row's "at" as words: " temp=85 vdd=1.98" gives "85 C, 1.98 V".
 proc datasheet::condition_words {conditions} {
     set words {}
@@ -472,6 +470,8 @@ proc datasheet::condition_words {conditions} {
     return [join $words ", "]
 }
 
+# The cells of a row from its values: by corner, a sigma over seeds, or the worst over seeds. The
+# worst over every corner or seed is returned too, to hold against the report's figure.
 proc datasheet::row_cells {entries limit} {
     set corners {}
     set seeds {}
