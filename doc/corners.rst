@@ -459,6 +459,11 @@ Every landing records what its CI run cost, against the aim of 30 minutes on 8 c
      - 48 min 35 s
      - 318 min (313.8 user, 3.7 system)
      - dawn_trim rows 2192 s and faults 688 s, the channel decks 1271 to 1478 s a corner
+   * - ``.ci/run`` on a clean clone of commit e853962, empty HOME, 8 cores, nothing else running
+       (every value of spec/values.csv the same as in the run of b1ed631)
+     - 38 min 3 s
+     - 259 min (256.3 user, 3.1 system)
+     - dawn_trim rows 1793 s and faults 471 s
 
 The shares are taken from the file times of each run folder, so they are approximate. dt_core's
 extraction made the channel deck 2.7 times slower than on the schematic (665 to 720 s of analysis
@@ -539,5 +544,5 @@ wall time is set by the channel decks (38 to 41 minutes of analysis a corner, st
 and then by the faults, which rerun the trim bench at four corners (802 s). We leave the aim missed
 and recorded rather than drop a frame that a row needs.
 
-The CI run of b1ed631 took 48 min 35 s with the same deck settings, its channel decks 21 to 25
-minutes a corner. The 30-minute aim stays missed.
+The CI runs of b1ed631 and e853962 took 48 min 35 s and 38 min 3 s with the same deck settings,
+the first with its channel decks at 21 to 25 minutes a corner. The 30-minute aim stays missed.
